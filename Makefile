@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists check clean
 
-all: netlists
+all: netlists rtl
 
 netlists: $(NETLISTS)
 
@@ -27,3 +27,26 @@ build/xschem/%.spice: build/xschem/raw/%.spice tools/wireload.py
 
 clean:
 	rm -rf build
+
+# control logic: the cosimulation image for ngspice and the sequence test
+RTL := rtl/tyrlux_control.sv
+
+build/rtl/tyrlux_control.vvp: $(RTL) rtl/tyrlux_control_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+build/rtl/control_tb.vvp: $(RTL) tests/rtl/control_tb.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+.PHONY: rtl check-rtl check-python
+rtl: build/rtl/tyrlux_control.vvp
+
+check-rtl: build/rtl/control_tb.vvp
+	vvp -n $< | tee build/rtl/control_tb.log
+	@grep -q "^1 passed, 0 failed" build/rtl/control_tb.log
+
+check-python:
+	$(PYTHON) -m pytest -q tests
+
+check: check-rtl check-python
