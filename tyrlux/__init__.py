@@ -1,0 +1,1 @@
+"""Tyrlux bench support: reference centroid, stimulus, waveform reading and code conversion."""
