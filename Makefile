@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists check clean
 
-all: netlists rtl
+all: netlists rtl stimulus
 
 netlists: $(NETLISTS)
 
@@ -50,3 +50,13 @@ check-python:
 	$(PYTHON) -m pytest -q tests
 
 check: check-rtl check-python
+
+# bench stimulus: photocurrent and boundary edges on the logic's schedule
+build/stimulus/light_%.spice: tyrlux/stimulus.py tyrlux/light.py tyrlux/schedule.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) -m tyrlux.stimulus --tau $(word 1,$(subst ns_, ,$*)) \
+	  --charge $(subst fc,,$(word 2,$(subst ns_, ,$*))) --output $@
+
+STIMULUS := build/stimulus/light_3ns_20fc.spice build/stimulus/light_3ns_10fc.spice
+.PHONY: stimulus
+stimulus: $(STIMULUS)

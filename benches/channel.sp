@@ -1,0 +1,65 @@
+* Tyrlux whole channel: release from power-down, ready, start, one conversion at 3 ns and 20 fC
+.include $ROOT/netlist/tyrlux_integrator.spice
+.include $ROOT/netlist/tyrlux_afe.spice
+.include $ROOT/netlist/tyrlux_top.spice
+.include $ROOT/build/stimulus/light_3ns_20fc.spice
+
+xmacro pd iref boundary clk pwr_dn start
++ trim_p4 trim_p3 trim_p2 trim_p1 trim_p0 trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
++ ready busy done excite ovf t7 t6 t5 t4 t3 t2 t1 t0 f7 f6 f5 f4 f3 f2 f1 f0
++ vdda 0 tyrlux_top
+
+* supply
+vvdda vdda 0 {vdd}
+
+* photodiode, 50 um x 50 um n-well, and its light
+dpd 0 pd sky130_fd_pr__model__parasitic__diode_ps2nw area=2500 pj=200
+xlight pd 0 boundary_source stimulus
+rboundary boundary_source boundary 50
+
+* clock, power-down, start and reference current, each through 50 ohm
+vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+rclk clk_source clk 50
+vpwr_dn pwr_dn_source 0 pwl(0 {vdd} 199.95n {vdd} 200.05n 0)
+rpwr_dn pwr_dn_source pwr_dn 50
+vstart start_source 0 pwl(0 0 2099.95n 0 2100.05n {vdd} 2119.95n {vdd} 2120.05n 0)
+rstart start_source start 50
+iiref 0 iref_source dc 1u
+riref iref_source iref 50
+
+* trim held at zero
+vtrim trim_source 0 0
+rtrim_p4 trim_source trim_p4 50
+rtrim_p3 trim_source trim_p3 50
+rtrim_p2 trim_source trim_p2 50
+rtrim_p1 trim_source trim_p1 50
+rtrim_p0 trim_source trim_p0 50
+rtrim_n4 trim_source trim_n4 50
+rtrim_n3 trim_source trim_n3 50
+rtrim_n2 trim_source trim_n2 50
+rtrim_n1 trim_source trim_n1 50
+rtrim_n0 trim_source trim_n0 50
+
+* next stage of the outputs
+cready ready 0 5f
+cdone done 0 5f
+
+.control
+set num_threads=1
+save vdda ready busy done ovf t7 t6 t5 t4 t3 t2 t1 t0 f7 f6 f5 f4 f3 f2 f1 f0 i(vvdda) xmacro.xafe.out_p xmacro.xafe.out_n xmacro.xafe.sum_e xmacro.xafe.sum_l
+tran 0.1n 11.485u 0 0.5n
+
+* active power from the accepted start to done
+meas tran supply_avg avg i(vvdda) from=2.125u to=11.425u
+let power = -supply_avg*v(vdda)[0]*1e6
+echo "power_uw = $&power"
+let half = v(vdda)[0]/2
+meas tran ready_at when v(ready)=$&half rise=1
+let ready_us = (ready_at - 200n)*1e6
+echo "ready_us = $&ready_us"
+
+set wr_singlescale
+set wr_vecnames
+wrdata codes.txt v(vdda) v(t7) v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(f7) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(ovf) v(done)
+.endc
+.end
