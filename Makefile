@@ -57,6 +57,21 @@ build/stimulus/light_%.spice: tyrlux/stimulus.py tyrlux/light.py tyrlux/schedule
 	$(PYTHON) -m tyrlux.stimulus --tau $(word 1,$(subst ns_, ,$*)) \
 	  --charge $(subst fc,,$(word 2,$(subst ns_, ,$*))) --output $@
 
-STIMULUS := build/stimulus/light_3ns_20fc.spice build/stimulus/light_3ns_10fc.spice
+STIMULUS := build/stimulus/light_3ns_20fc.spice build/stimulus/light_3ns_10fc.spice build/stimulus/light_3ns_0fc.spice
 .PHONY: stimulus
 stimulus: $(STIMULUS)
+
+# sign-off: every configuration in signoff/, whole
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: test signoff conversion
+signoff: all
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: check signoff
+
+# the main job: one conversion at typical, 3 ns and 20 fC
+conversion: all
+	signoff sim signoff/tyrlux.toml channel --corner tt

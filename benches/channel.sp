@@ -1,6 +1,7 @@
 * Tyrlux whole channel: release from power-down, ready, start, one conversion at 3 ns and 20 fC
 .include $ROOT/netlist/tyrlux_integrator.spice
 .include $ROOT/netlist/tyrlux_afe.spice
+.include $ROOT/netlist/tyrlux_logic_sim.spice
 .include $ROOT/netlist/tyrlux_top.spice
 .include $ROOT/build/stimulus/light_3ns_20fc.spice
 

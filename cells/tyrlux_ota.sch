@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} -80 430 0 1 {name=l26 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} -120 400 0 0 {name=l27 sig_type=std_logic lab=pdn_t}
 C {devices/lab_pin.sym} -80 400 0 1 {name=l28 sig_type=std_logic lab=vssa}
 T {bias} 100 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 -300 0 0 {name=MPB L=1 W=24 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 -300 0 0 {name=MPB L=2 W=48 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -80,7 +80,7 @@ C {devices/lab_pin.sym} 170 -330 0 1 {name=l30 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 130 -300 0 0 {name=l31 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 170 -300 0 1 {name=l32 sig_type=std_logic lab=vdda}
 T {10 uA reference, top density} 210 -290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 -100 0 0 {name=MPM L=1 W=12 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 -100 0 0 {name=MPM L=2 W=24 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 170 -70 0 1 {name=l33 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 170 -130 0 1 {name=l34 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 130 -100 0 0 {name=l35 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 170 -100 0 1 {name=l36 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 150 100 0 0 {name=MNCB L=3 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 150 100 0 0 {name=MNCB L=2 W=0.55 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 170 130 0 1 {name=l38 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 130 100 0 0 {name=l39 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 170 100 0 1 {name=l40 sig_type=std_logic lab=vssa}
 T {weak diode, sets sink Vds} 210 110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 150 300 0 0 {name=MNM L=3 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 150 300 0 0 {name=MNM L=2 W=0.55 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 130 500 0 0 {name=l47 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 170 500 0 1 {name=l48 sig_type=std_logic lab=vdda}
 T {weak diode, sets top Vsd} 210 510 0 0 0.15 0.15 {}
 T {input pair} 450 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -300 0 0 {name=MPT L=1 W=96 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -300 0 0 {name=MPT L=1.5 W=128 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 520 -330 0 1 {name=l50 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l51 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 520 -300 0 1 {name=l52 sig_type=std_logic lab=vdda}
 T {tail, wide for headroom} 560 -290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 -100 0 0 {name=M1 L=0.7 W=64 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 -100 0 0 {name=M1 L=1 W=64 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 470 -130 0 1 {name=l54 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 430 -100 0 0 {name=l55 sig_type=std_logic lab=in_p}
 C {devices/lab_pin.sym} 470 -100 0 1 {name=l56 sig_type=std_logic lab=tail}
 T {own well at tail, weak inversion for low gate CM} 510 -90 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -100 0 0 {name=M2 L=0.7 W=64 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -100 0 0 {name=M2 L=1 W=64 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 720 -130 0 1 {name=l58 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 680 -100 0 0 {name=l59 sig_type=std_logic lab=in_n}
 C {devices/lab_pin.sym} 720 -100 0 1 {name=l60 sig_type=std_logic lab=tail}
 T {output branches} 950 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 950 -300 0 0 {name=MTn L=1 W=24 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 950 -300 0 0 {name=MTn L=2 W=48 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -176,7 +176,7 @@ C {devices/lab_pin.sym} 970 330 0 1 {name=l74 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 930 300 0 0 {name=l75 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 970 300 0 1 {name=l76 sig_type=std_logic lab=vssa}
 T {CMFB sets the sink} 1010 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -300 0 0 {name=MTp L=1 W=24 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -300 0 0 {name=MTp L=2 W=48 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}

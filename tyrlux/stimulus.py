@@ -74,11 +74,11 @@ def write(stream, tau_ns, charge_fc, vdd_param="vdd"):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--tau", type=float, required=True, help="lifetime in ns")
-    parser.add_argument("--charge", type=float, required=True, help="charge a pulse in fC")
+    parser.add_argument("--charge", type=float, required=True, help="charge a pulse in fC (0: dark)")
     parser.add_argument("--output", required=True)
     args = parser.parse_args(argv)
-    if args.charge <= 0 or args.tau <= 0:
-        parser.error("lifetime and charge must be positive")
+    if args.charge < 0 or args.tau <= 0:
+        parser.error("lifetime must be positive and charge not negative")
     with open(args.output, "w") as stream:
         write(stream, args.tau, args.charge)
 

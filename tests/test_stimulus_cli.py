@@ -1,0 +1,17 @@
+import pytest
+
+from tyrlux import stimulus
+
+
+def test_dark_stimulus_has_no_current(tmp_path):
+    output = tmp_path / "dark.spice"
+    stimulus.main(["--tau", "3", "--charge", "0", "--output", str(output)])
+    text = output.read_text()
+    assert "ilight" in text
+    times, currents = stimulus.photocurrent(3.0, 0.0)
+    assert max(currents) == 0.0
+
+
+def test_negative_charge_fails():
+    with pytest.raises(SystemExit):
+        stimulus.main(["--tau", "3", "--charge", "-1", "--output", "/dev/null"])

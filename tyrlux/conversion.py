@@ -1,0 +1,70 @@
+"""Whole-channel conversions run from a command bench, each in its own folder and on one core."""
+
+import os
+import pathlib
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+
+from . import schedule, stimulus, waveform
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "channel.sp"
+STIMULUS_LINE = re.compile(r"^\.include \$ROOT/build/stimulus/light_\S+\.spice$", re.MULTILINE)
+TIMEOUT_S = 1800
+
+
+class ConversionError(RuntimeError):
+    pass
+
+
+def signoff_environment():
+    """Header, netlist and work folder that signoff gives a command bench."""
+    try:
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                pathlib.Path(os.environ["SIGNOFF_DIR"]))
+    except KeyError as missing:
+        raise ConversionError(f"{missing.args[0]} is not set; run this from signoff") from None
+
+
+def write_deck(folder, tau_ns, charge_fc, header, netlist):
+    """The channel deck with this run's light, models and cells."""
+    folder.mkdir(parents=True, exist_ok=True)
+    light_file = folder / "light.spice"
+    with open(light_file, "w") as stream:
+        stimulus.write(stream, tau_ns, charge_fc)
+    text = DECK.read_text()
+    text, count = STIMULUS_LINE.subn(f".include {light_file}", text)
+    if count != 1:
+        raise ConversionError(f"{DECK}: expected one stimulus include, found {count}")
+    title, body = text.split("\n", 1)
+    body = body.replace("$ROOT", str(ROOT))
+    deck = folder / "run.sp"
+    deck.write_text(f"{title} ({tau_ns:g} ns, {charge_fc:g} fC)\n"
+                    f".include {header}\n.include {netlist}\n{body}")
+    return deck
+
+
+def run_one(deck):
+    folder = deck.parent
+    with open(folder / "run.log", "w") as log:
+        try:
+            process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                                     stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise ConversionError(f"ngspice ran past {TIMEOUT_S} s in {folder}") from None
+    if process.returncode != 0:
+        raise ConversionError(f"ngspice exited with {process.returncode} in {folder}")
+    result = waveform.read_codes(folder / "codes.txt", schedule.done_ns())
+    if not result["done"]:
+        raise ConversionError(f"done is low at the end of the run in {folder}")
+    return result
+
+
+def run(points):
+    """Codes of conversions at [(tau_ns, charge_fc), ...], run side by side."""
+    header, netlist, work = signoff_environment()
+    decks = [write_deck(work / f"tau_{tau:g}ns_{charge:g}fc", tau, charge, header, netlist)
+             for tau, charge in points]
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        return list(pool.map(run_one, decks))

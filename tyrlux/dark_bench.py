@@ -1,0 +1,23 @@
+"""Dark conversion: with no light both codes must read the counting latency."""
+
+import sys
+
+from . import codes, conversion, waveform
+
+
+def main():
+    try:
+        (result,) = conversion.run([(3.0, 0.0)])
+    except (conversion.ConversionError, waveform.WaveformError) as error:
+        print(f"dark_bench: {error}", file=sys.stderr)
+        return 1
+    print(f"code_total = {result['code_total']}")
+    print(f"code_diff = {result['code_diff']}")
+    worst = max(abs(result["code_total"] - codes.COUNT_LATENCY),
+                abs(result["code_diff"] - codes.COUNT_LATENCY))
+    print(f"code_error_lsb = {worst:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
