@@ -45,6 +45,9 @@ rtrim_n0 trim_source trim_n0 50
 cready ready 0 5f
 cdone done 0 5f
 
+* KLU and the analog truncation tolerance: XSPICE would cut trtol to 1
+.option klu xtrtol=7
+
 .control
 set num_threads=1
 save vdda ready busy done ovf t7 t6 t5 t4 t3 t2 t1 t0 f7 f6 f5 f4 f3 f2 f1 f0 i(vvdda) xmacro.xafe.out_p xmacro.xafe.out_n xmacro.xafe.sum_e xmacro.xafe.sum_l

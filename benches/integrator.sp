@@ -1,6 +1,6 @@
 * tyrlux_integrator auto-zero, one frame of known charge and common-mode hold
 
-.include netlist/tyrlux_integrator.spice
+.include $ROOT/netlist/tyrlux_integrator.spice
 
 * supplies, bias and references from bench sources
 vdda vdda 0 {vdd}
@@ -22,11 +22,24 @@ ren en_s cmfb_en 50
 
 xint sum_e sum_l out_p out_n vref vocm ibias_ota ibias_cmfb az clk cmfb_en pwr_dn vdda vssa tyrlux_integrator
 
-* photodiode on the early tap, 40 pulses of 20 fC from 1.25 us
+* photodiode with bench switches standing in for the taps: early window 0-40 ns,
+* drain to vref 40-45 ns and outside the frame, equalize to both summing nodes 45-50 ns
+.model swtap sw vt=0.5 vh=0.05 ron=3k roff=1e12
+.model sweq sw vt=0.5 vh=0.05 ron=12k roff=1e12
 dpd vssa pd sky130_fd_pr__model__parasitic__diode_ps2nw area=2500 pj=200
-rtap pd sum_e 3k
-ion pd vssa pulse(0 4u 1.25u 100p 100p 4.9n 50n)
-ioff vssa pd pulse(0 4u 3.25u 100p 100p 4.9n 50n)
+vea1 ea1 0 pulse(0 1 1.25u 10p 10p 40n 50n)
+vea2 early ea1 pulse(0 -1 3.25u 10p 10p 40n 50n)
+veq1 eq1 0 pulse(0 1 1.245u 10p 10p 4.98n 50n)
+veq2 equal eq1 pulse(0 -1 3.295u 10p 10p 4.98n 50n)
+bdrain drain 0 v = 1 - v(early) - v(equal)
+searly pd sum_e early 0 swtap
+sdrain pd vref drain 0 swtap
+seqe pd sum_e equal 0 sweq
+seql pd sum_l equal 0 sweq
+
+* 40 light pulses of 20 fC, 5 ns into each early window
+ion pd vssa pulse(0 4u 1.255u 100p 100p 4.9n 50n)
+ioff vssa pd pulse(0 4u 3.255u 100p 100p 4.9n 50n)
 
 * comparator input pair stand-in
 xcp vssa out_p vssa vssa sky130_fd_pr__nfet_01v8 L=0.3 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 m=1
@@ -34,7 +47,7 @@ xcn vssa out_n vssa vssa sky130_fd_pr__nfet_01v8 L=0.3 W=8 nf=2 ad=1.16 as=2.32 
 
 .control
 set num_threads=1
-save out_p out_n sum_e sum_l vocm i(vdda) xint.cmfb
+save out_p out_n sum_e sum_l vocm vref i(vdda) xint.gate_p xint.gate_n
 tran 0.1n 3.5u 0 0.1n
 let cm = (v(out_p) + v(out_n))/2 - v(vocm)
 let dif = v(out_p) - v(out_n)
@@ -50,23 +63,32 @@ let cm_az_mv = abs(cm_end_az)*1000
 echo "cm_error_mv = $&cm_az_mv"
 
 * after az
-meas tran s0 find sdif at=1.23u
-meas tran d0 find dif at=1.23u
-meas tran c0 find cm at=1.23u
+meas tran s0 find sdif at=1.24u
+meas tran d0 find dif at=1.24u
+meas tran c0 find cm at=1.24u
 let az_sum_diff_uv = abs(s0)*1e6
 let az_out_diff_mv = abs(d0)*1e3
 echo "az_sum_diff_uv = $&az_sum_diff_uv"
 echo "az_out_diff_mv = $&az_out_diff_mv"
 
 * frame result
-meas tran d1 find dif at=3.24u
-meas tran c1 find cm at=3.24u
+meas tran d1 find dif at=3.244u
+meas tran c1 find cm at=3.244u
 let step_v = d1 - d0
 let gain_error_pct = abs(step_v/(40*20f/1.2p) - 1)*100
 let cm_drift_mv = abs(c1 - c0)*1e3
 echo "step_v = $&step_v"
 echo "gain_error_pct = $&gain_error_pct"
 echo "cm_drift_mv = $&cm_drift_mv"
+
+* input common mode during the frame
+let scm = (v(sum_e) + v(sum_l))/2 - v(vref)
+let gcm = (v(xint.gate_p) + v(xint.gate_n))/2 - v(vocm)
+meas tran sum_cm_low min scm from=1.24u to=3.244u
+meas tran gate_cm_low min gcm from=1.24u to=3.244u
+meas tran gate_cm_high max gcm from=1.24u to=3.244u
+let sum_cm_droop_mv = abs(sum_cm_low)*1e3
+echo "sum_cm_droop_mv = $&sum_cm_droop_mv"
 
 * supply current
 meas tran ipdn avg i(vdda) from=100n to=200n

@@ -47,7 +47,6 @@ while k < 3
     ac lin 1 1 1
     let g = abs(v(out_p) - v(out_n))
     let gdb = 20*log10(g)
-    echo "dbg $&shift $&vout $&gdb"
     if gdb < worst
       let worst = gdb
       let worst_out = vout

@@ -26,6 +26,9 @@ rtrim low_source trim 50
 iiref 0 iref_source dc 1u
 riref iref_source iref 50
 
+* KLU and the analog truncation tolerance: XSPICE would cut trtol to 1
+.option klu xtrtol=7
+
 .control
 set num_threads=1
 save vdda iref i(vvdda)

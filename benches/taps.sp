@@ -1,13 +1,12 @@
-Tyrlux taps, dark charge per period, equalize leak and settling, break-before-make
-* One frame of 40 periods after one lead-in period. The summing nodes are held by
-* bench sources, and the charge into them is the integral of the holding currents.
+Tyrlux taps, dark charge per period and break-before-make
+* One lead-in period and a frame of 40 periods. The summing nodes are held by bench
+* sources, and the charge into them is the integral of the holding currents.
 * gmin is lowered because its 1 pA across every junction on pd would pass for
 * 0.03 fC a period of injection.
-.option gmin=1e-15 reltol=1e-4 abstol=1e-15 chgtol=1e-19
+.option gmin=1e-15 reltol=1e-4 abstol=1e-13 chgtol=1e-17
 
 * supplies and references
 vvdda vdda 0 {vdd}
-vvdd5 vdda5 0 {vdd}
 vvref vref 0 0.65
 
 * controls through 50 ohm, 100 ps edges
@@ -43,8 +42,6 @@ vdiff1 diff1_s 0 {vdd}
 rdiff1 diff1_s diff1 50
 rdiff0 0 diff0 50
 rpwr 0 pwr_dn 50
-vpwr5 pwr5_s 0 {vdd}
-rpwr5 pwr5_s pwr5 50
 
 * total frame
 vse1 se1 0 0.65
@@ -58,71 +55,38 @@ vsl2 sl2 0 0.65
 x2 pd2 se2 sl2 vref win eq diff1 boundary pwr_dn vdda 0 tyrlux_taps
 dpd2 0 pd2 sky130_fd_pr__model__parasitic__diode_ps2nw area=2500 pj=200
 
-* difference frame with 50 uV between the summing nodes
-vse3 se3 0 0.65
-vsl3 sl3 0 0.65005
-x3 pd3 se3 sl3 vref win eq diff1 boundary pwr_dn vdda 0 tyrlux_taps
-dpd3 0 pd3 sky130_fd_pr__model__parasitic__diode_ps2nw area=2500 pj=200
-
-* summing nodes 100 mV below vref, for equalize settling
-vse4 se4 0 0.55
-vsl4 sl4 0 0.55
-x4 pd4 se4 sl4 vref win eq diff1 boundary pwr_dn vdda 0 tyrlux_taps
-dpd4 0 pd4 sky130_fd_pr__model__parasitic__diode_ps2nw area=2500 pj=200
-
-* powered down, controls running
-vse5 se5 0 0.65
-vsl5 sl5 0 0.65
-x5 pd5 se5 sl5 vref win eq diff1 boundary pwr5 vdda5 0 tyrlux_taps
-dpd5 0 pd5 sky130_fd_pr__model__parasitic__diode_ps2nw area=2500 pj=200
-
 .control
 set num_threads=1
-save i(vse1) i(vsl1) i(vse2) i(vsl2) i(vse3) i(vsl3) i(vvdd5) v(pd4) v(vdda)
-+ v(x1.early_g) v(x1.drain_g) v(x2.early_g) v(x2.late_g) v(x2.drain_g) v(x2.eq_g) v(x4.eq_g)
-tran 20p 2045n 0 20p
+save i(vse1) i(vsl1) i(vse2) i(vsl2)
++ v(x1.early_g) v(x1.drain_g) v(x2.early_g) v(x2.late_g) v(x2.drain_g) v(x2.eq_g)
+tran 0.5n 2045n
 
-* charge per period over the frame, from 42.5 ns of the lead-in period
+* charge per period, from 42.5 ns of the lead-in period
 meas tran qe1 integ i(vse1) from=42.5n to=2042.5n
 meas tran ql1 integ i(vsl1) from=42.5n to=2042.5n
 meas tran qe2 integ i(vse2) from=42.5n to=2042.5n
 meas tran ql2 integ i(vsl2) from=42.5n to=2042.5n
-let total = (qe1 - ql1) / 40 * 1e15
-let difference = (qe2 - ql2) / 40 * 1e15
-let total_abs = abs(total)
-let difference_abs = abs(difference)
-let worst = max(total_abs, difference_abs)
-let common = (qe1 + ql1) / 80 * 1e15
+let total = abs(qe1 - ql1) / 40 * 1e15
+let difference = abs(qe2 - ql2) / 40 * 1e15
+let worst = max(total, difference)
+let common = abs(qe1 + ql1 + qe2 + ql2) / 160 * 1e15
 echo "injection_fc = $&worst"
-echo "injection_total_fc = $&total_abs"
-echo "injection_diff_fc = $&difference_abs"
+echo "injection_total_fc = $&total"
+echo "injection_diff_fc = $&difference"
 echo "common_fc = $&common"
 
-* equalize leak, period 20
-meas tran qe2w integ i(vse2) from=1045n to=1050n
-meas tran qe3w integ i(vse3) from=1045n to=1050n
-let leak = abs(qe3w - qe2w) * 1e15
-echo "eq_leak_fc = $&leak"
-
-* equalize settling, period 20
-meas tran tq4 when v(x4.eq_g)=0.9 fall=20
-meas tran vstart find v(pd4) at=1044.9n
-meas tran vend find v(pd4) at=tq4
-let residual = (vend - 0.55) / (vstart - 0.55) * 100
-echo "eq_residual_pct = $&residual"
-
-* gaps between switches, period 20, on-threshold 0.3 V above vref
+* gaps between switches in period 20, on-threshold 0.3 V above vref
 let vth = 0.95
-meas tran t_e1_off when v(x1.early_g)=vth fall=20
-meas tran t_d1_on when v(x1.drain_g)=vth rise=21
-meas tran t_l2_off when v(x2.late_g)=vth fall=20
-meas tran t_d2_on when v(x2.drain_g)=vth rise=21
-meas tran t_d2_off when v(x2.drain_g)=vth fall=21
-meas tran t_q2_on when v(x2.eq_g)=vth rise=21
-meas tran t_q2_off when v(x2.eq_g)=vth fall=21
-meas tran t_e2_on when v(x2.early_g)=vth rise=22
-meas tran t_e2_off when v(x2.early_g)=vth fall=21
-meas tran t_l2_on when v(x2.late_g)=vth rise=21
+meas tran t_e1_off when v(x1.early_g)=vth fall=1 td=1085n
+meas tran t_d1_on when v(x1.drain_g)=vth rise=1 td=1085n
+meas tran t_l2_off when v(x2.late_g)=vth fall=1 td=1085n
+meas tran t_d2_on when v(x2.drain_g)=vth rise=1 td=1085n
+meas tran t_d2_off when v(x2.drain_g)=vth fall=1 td=1092n
+meas tran t_q2_on when v(x2.eq_g)=vth rise=1 td=1092n
+meas tran t_q2_off when v(x2.eq_g)=vth fall=1 td=1097n
+meas tran t_e2_on when v(x2.early_g)=vth rise=1 td=1097n
+meas tran t_e2_off when v(x2.early_g)=vth fall=1 td=1065n
+meas tran t_l2_on when v(x2.late_g)=vth rise=1 td=1065n
 let gap_total = (t_d1_on - t_e1_off) * 1e12
 let gap_late = (t_d2_on - t_l2_off) * 1e12
 let gap_eq = (t_q2_on - t_d2_off) * 1e12
@@ -132,10 +96,5 @@ let gap_boundary = (t_l2_on - t_e2_off) * 1e12
 echo "bbm_gap_ps = $&gap_drain"
 echo "bbm_entry_ps = $&gap_entry"
 echo "bbm_boundary_ps = $&gap_boundary"
-
-* power-down supply current, last 20 periods
-meas tran ipd avg i(vvdd5) from=1042.5n to=2042.5n
-let ipd_na = abs(ipd) * 1e9
-echo "powerdown_na = $&ipd_na"
 .endc
 .end

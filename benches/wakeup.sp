@@ -32,6 +32,9 @@ iiref 0 iref_source dc 1u
 riref iref_source iref 50
 cready ready 0 5f
 
+* KLU and the analog truncation tolerance: XSPICE would cut trtol to 1
+.option klu xtrtol=7
+
 .control
 set num_threads=1
 save vdda ready out_p out_n vref vocm i(vsense_ota) i(vsense_cmfb)

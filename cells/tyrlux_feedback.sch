@@ -17,7 +17,7 @@ C {devices/ipin.sym} -700 -40 0 0 {name=p10 lab=pwr_dn}
 C {devices/iopin.sym} -700 0 0 0 {name=p11 lab=vdda}
 C {devices/iopin.sym} -700 40 0 0 {name=p12 lab=vssa}
 T {az phases} -500 -450 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} -500 -350 0 0 {name=MG0p0 L=0.15 W=2.0 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -500 -350 0 0 {name=MG0p0 L=0.5 W=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} -480 -320 0 1 {name=l1 sig_type=std_logic lab=G0_s0}
 C {devices/lab_pin.sym} -480 -380 0 1 {name=l2 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} -520 -350 0 0 {name=l3 sig_type=std_logic lab=az}
 C {devices/lab_pin.sym} -480 -350 0 1 {name=l4 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} -380 -350 0 0 {name=MG0p1 L=0.15 W=2.0 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -380 -350 0 0 {name=MG0p1 L=0.5 W=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} -360 -320 0 1 {name=l5 sig_type=std_logic lab=frame}
 C {devices/lab_pin.sym} -360 -380 0 1 {name=l6 sig_type=std_logic lab=G0_s0}
 C {devices/lab_pin.sym} -400 -350 0 0 {name=l7 sig_type=std_logic lab=pwr_dn}
 C {devices/lab_pin.sym} -360 -350 0 1 {name=l8 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} -500 -250 0 0 {name=MG0n0 L=0.15 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -500 -250 0 0 {name=MG0n0 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} -480 -280 0 1 {name=l9 sig_type=std_logic lab=frame}
 C {devices/lab_pin.sym} -480 -220 0 1 {name=l10 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} -520 -250 0 0 {name=l11 sig_type=std_logic lab=az}
 C {devices/lab_pin.sym} -480 -250 0 1 {name=l12 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} -380 -250 0 0 {name=MG0n1 L=0.15 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -380 -250 0 0 {name=MG0n1 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} -360 -280 0 1 {name=l13 sig_type=std_logic lab=frame}
 C {devices/lab_pin.sym} -360 -220 0 1 {name=l14 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} -400 -250 0 0 {name=l15 sig_type=std_logic lab=pwr_dn}
 C {devices/lab_pin.sym} -360 -250 0 1 {name=l16 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} -500 -100 0 0 {name=MI1p L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -500 -100 0 0 {name=MI1p L=0.5 W=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} -480 -70 0 1 {name=l17 sig_type=std_logic lab=a1}
 C {devices/lab_pin.sym} -480 -130 0 1 {name=l18 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} -520 -100 0 0 {name=l19 sig_type=std_logic lab=frame}
 C {devices/lab_pin.sym} -480 -100 0 1 {name=l20 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} -500 0 0 0 {name=MI1n L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -500 0 0 0 {name=MI1n L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} -480 -30 0 1 {name=l21 sig_type=std_logic lab=a1}
 C {devices/lab_pin.sym} -480 30 0 1 {name=l22 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} -520 0 0 0 {name=l23 sig_type=std_logic lab=frame}
 C {devices/lab_pin.sym} -480 0 0 1 {name=l24 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} -350 -100 0 0 {name=MI2p L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -350 -100 0 0 {name=MI2p L=0.5 W=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} -330 -70 0 1 {name=l25 sig_type=std_logic lab=a1_n}
 C {devices/lab_pin.sym} -330 -130 0 1 {name=l26 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} -370 -100 0 0 {name=l27 sig_type=std_logic lab=a1}
 C {devices/lab_pin.sym} -330 -100 0 1 {name=l28 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} -350 0 0 0 {name=MI2n L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -350 0 0 0 {name=MI2n L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} -330 -30 0 1 {name=l29 sig_type=std_logic lab=a1_n}
 C {devices/lab_pin.sym} -330 30 0 1 {name=l30 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} -370 0 0 0 {name=l31 sig_type=std_logic lab=a1}
 C {devices/lab_pin.sym} -330 0 0 1 {name=l32 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -100 0 0 {name=MI3p L=0.15 W=1.0 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -200 -100 0 0 {name=MI3p L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} -180 -70 0 1 {name=l33 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} -180 -130 0 1 {name=l34 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} -220 -100 0 0 {name=l35 sig_type=std_logic lab=a1_n}
 C {devices/lab_pin.sym} -180 -100 0 1 {name=l36 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} -200 0 0 0 {name=MI3n L=0.15 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -200 0 0 0 {name=MI3n L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} -180 -30 0 1 {name=l37 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} -180 30 0 1 {name=l38 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} -220 0 0 0 {name=l39 sig_type=std_logic lab=a1_n}
 C {devices/lab_pin.sym} -180 0 0 1 {name=l40 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} -50 -100 0 0 {name=MI4p L=0.15 W=1.0 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -50 -100 0 0 {name=MI4p L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} -30 -70 0 1 {name=l41 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} -30 -130 0 1 {name=l42 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} -70 -100 0 0 {name=l43 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} -30 -100 0 1 {name=l44 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} -50 0 0 0 {name=MI4n L=0.15 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -50 0 0 0 {name=MI4n L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -113,7 +113,7 @@ C {devices/lab_pin.sym} -30 -30 0 1 {name=l45 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} -30 30 0 1 {name=l46 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} -70 0 0 0 {name=l47 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} -30 0 0 1 {name=l48 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -100 0 0 {name=MI5p L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 100 -100 0 0 {name=MI5p L=0.5 W=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 120 -70 0 1 {name=l49 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} 120 -130 0 1 {name=l50 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 80 -100 0 0 {name=l51 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 120 -100 0 1 {name=l52 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MI5n L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MI5n L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 120 -30 0 1 {name=l53 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l54 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l55 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l56 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 250 -100 0 0 {name=MI6p L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 250 -100 0 0 {name=MI6p L=0.5 W=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 270 -70 0 1 {name=l57 sig_type=std_logic lab=a2_n}
 C {devices/lab_pin.sym} 270 -130 0 1 {name=l58 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 230 -100 0 0 {name=l59 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} 270 -100 0 1 {name=l60 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=MI6n L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=MI6n L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -145,7 +145,7 @@ C {devices/lab_pin.sym} 270 -30 0 1 {name=l61 sig_type=std_logic lab=a2_n}
 C {devices/lab_pin.sym} 270 30 0 1 {name=l62 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 230 0 0 0 {name=l63 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} 270 0 0 1 {name=l64 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} -200 150 0 0 {name=MG7p0 L=0.15 W=2.0 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -200 150 0 0 {name=MG7p0 L=0.5 W=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -153,7 +153,7 @@ C {devices/lab_pin.sym} -180 180 0 1 {name=l65 sig_type=std_logic lab=G7_s0}
 C {devices/lab_pin.sym} -180 120 0 1 {name=l66 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} -220 150 0 0 {name=l67 sig_type=std_logic lab=a1}
 C {devices/lab_pin.sym} -180 150 0 1 {name=l68 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} -80 150 0 0 {name=MG7p1 L=0.15 W=2.0 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -80 150 0 0 {name=MG7p1 L=0.5 W=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -161,7 +161,7 @@ C {devices/lab_pin.sym} -60 180 0 1 {name=l69 sig_type=std_logic lab=fr}
 C {devices/lab_pin.sym} -60 120 0 1 {name=l70 sig_type=std_logic lab=G7_s0}
 C {devices/lab_pin.sym} -100 150 0 0 {name=l71 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} -60 150 0 1 {name=l72 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} -200 250 0 0 {name=MG7n0 L=0.15 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -200 250 0 0 {name=MG7n0 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -169,7 +169,7 @@ C {devices/lab_pin.sym} -180 220 0 1 {name=l73 sig_type=std_logic lab=fr}
 C {devices/lab_pin.sym} -180 280 0 1 {name=l74 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} -220 250 0 0 {name=l75 sig_type=std_logic lab=a1}
 C {devices/lab_pin.sym} -180 250 0 1 {name=l76 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} -80 250 0 0 {name=MG7n1 L=0.15 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -80 250 0 0 {name=MG7n1 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -177,7 +177,7 @@ C {devices/lab_pin.sym} -60 220 0 1 {name=l77 sig_type=std_logic lab=fr}
 C {devices/lab_pin.sym} -60 280 0 1 {name=l78 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} -100 250 0 0 {name=l79 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} -60 250 0 1 {name=l80 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 100 150 0 0 {name=MI8p L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 100 150 0 0 {name=MI8p L=0.5 W=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -185,7 +185,7 @@ C {devices/lab_pin.sym} 120 180 0 1 {name=l81 sig_type=std_logic lab=fr_n}
 C {devices/lab_pin.sym} 120 120 0 1 {name=l82 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 80 150 0 0 {name=l83 sig_type=std_logic lab=fr}
 C {devices/lab_pin.sym} 120 150 0 1 {name=l84 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 100 250 0 0 {name=MI8n L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 100 250 0 0 {name=MI8n L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -193,7 +193,7 @@ C {devices/lab_pin.sym} 120 220 0 1 {name=l85 sig_type=std_logic lab=fr_n}
 C {devices/lab_pin.sym} 120 280 0 1 {name=l86 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 80 250 0 0 {name=l87 sig_type=std_logic lab=fr}
 C {devices/lab_pin.sym} 120 250 0 1 {name=l88 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 250 150 0 0 {name=MI9p L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 250 150 0 0 {name=MI9p L=0.5 W=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -201,7 +201,7 @@ C {devices/lab_pin.sym} 270 180 0 1 {name=l89 sig_type=std_logic lab=fr_t}
 C {devices/lab_pin.sym} 270 120 0 1 {name=l90 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 230 150 0 0 {name=l91 sig_type=std_logic lab=fr_n}
 C {devices/lab_pin.sym} 270 150 0 1 {name=l92 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 250 250 0 0 {name=MI9n L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 250 250 0 0 {name=MI9n L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -209,7 +209,7 @@ C {devices/lab_pin.sym} 270 220 0 1 {name=l93 sig_type=std_logic lab=fr_t}
 C {devices/lab_pin.sym} 270 280 0 1 {name=l94 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 230 250 0 0 {name=l95 sig_type=std_logic lab=fr_n}
 C {devices/lab_pin.sym} 270 250 0 1 {name=l96 sig_type=std_logic lab=vssa}
-T {a1 opens the gate switches before a2 releases vref and vocm; fr joins Cf only after both} -500 420 0 0 0.2 0.2 {}
+T {The gate switches open first, then vref and vocm are released, and Cf joins the outputs last.} -500 420 0 0 0.2 0.2 {}
 T {capacitors} 600 -450 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -350 0 0 {name=CFE model=cap_mim_m3_1 W=24.35 L=24.35 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -380 0 1 {name=l97 sig_type=std_logic lab=cf_p}

@@ -14,7 +14,7 @@ C {devices/ipin.sym} -400 -160 0 0 {name=p7 lab=pwr_dn}
 C {devices/iopin.sym} -400 -120 0 0 {name=p8 lab=vdda}
 C {devices/iopin.sym} -400 -80 0 0 {name=p9 lab=vssa}
 T {power-down} -400 20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} -300 100 0 0 {name=MI1p L=0.15 W=1.0 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -300 100 0 0 {name=MI1p L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} -280 130 0 1 {name=l1 sig_type=std_logic lab=pdn_b}
 C {devices/lab_pin.sym} -280 70 0 1 {name=l2 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} -320 100 0 0 {name=l3 sig_type=std_logic lab=pwr_dn}
 C {devices/lab_pin.sym} -280 100 0 1 {name=l4 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=MI1n L=0.15 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=MI1n L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} -280 170 0 1 {name=l5 sig_type=std_logic lab=pdn_b}
 C {devices/lab_pin.sym} -280 230 0 1 {name=l6 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} -320 200 0 0 {name=l7 sig_type=std_logic lab=pwr_dn}
 C {devices/lab_pin.sym} -280 200 0 1 {name=l8 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} -300 350 0 0 {name=MI2p L=0.15 W=1.0 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -300 350 0 0 {name=MI2p L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} -280 380 0 1 {name=l9 sig_type=std_logic lab=pdn_t}
 C {devices/lab_pin.sym} -280 320 0 1 {name=l10 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} -320 350 0 0 {name=l11 sig_type=std_logic lab=pdn_b}
 C {devices/lab_pin.sym} -280 350 0 1 {name=l12 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} -300 450 0 0 {name=MI2n L=0.15 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -300 450 0 0 {name=MI2n L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

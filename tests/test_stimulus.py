@@ -24,7 +24,8 @@ def test_photocurrent_carries_the_pulse_charge(charge):
     assert np.trapezoid(i[one_period], t[one_period]) == pytest.approx(charge * 1e-15, rel=0.01)
     assert np.trapezoid(i, t) == pytest.approx(80 * charge * 1e-15, rel=0.01)
     peak = t[np.argmax(i[one_period]) + np.argmax(one_period)]
-    assert (peak - first) * 1e9 == pytest.approx(7.5 + 0.8, abs=1.0)
+    # the exponentially modified Gaussian at 3 ns peaks 9.31 ns after the period start
+    assert (peak - first) * 1e9 == pytest.approx(9.31, abs=stimulus.SAMPLE_NS)
 
 
 def test_boundary_edges_at_midpoints():

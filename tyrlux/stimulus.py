@@ -12,7 +12,7 @@ import numpy as np
 
 from . import light, schedule
 
-SAMPLE_NS = 0.25
+SAMPLE_NS = 0.5
 PULSE_SPAN_NS = 50.0
 
 

@@ -1,0 +1,95 @@
+Tyrlux taps, equalize leak and settling, power-down current
+* Three periods of a difference frame. The leak is the extra charge into sum_e over
+* the equalize phase with 50 uV on sum_l, against an instance without it.
+.option gmin=1e-15 reltol=1e-4 abstol=1e-13 chgtol=1e-17
+
+* supplies and references
+vvdda vdda 0 {vdd}
+vvref vref 0 0.65
+
+* controls through 50 ohm, 100 ps edges
+vwin win_s 0 pulse(0 {vdd} 49.95n 100p 100p 39.9n 50n 40)
+rwin win_s win 50
+veq eq_s 0 pulse(0 {vdd} 44.95n 100p 100p 4.9n 50n 41)
+req eq_s eq 50
+vboundary boundary_s 0 pwl(
++ 0n 0 39.95n 0 40.05n {vdd} 50.45n {vdd} 50.55n 0 89.95n 0 90.05n {vdd} 101.45n {vdd}
++ 101.55n 0 139.95n 0 140.05n {vdd} 152.45n {vdd} 152.55n 0 189.95n 0 190.05n {vdd} 203.45n {vdd}
++ 203.55n 0 239.95n 0 240.05n {vdd} 254.45n {vdd} 254.55n 0 289.95n 0 290.05n {vdd} 305.45n {vdd}
++ 305.55n 0 339.95n 0 340.05n {vdd} 356.45n {vdd} 356.55n 0 389.95n 0 390.05n {vdd} 407.45n {vdd}
++ 407.55n 0 439.95n 0 440.05n {vdd} 458.45n {vdd} 458.55n 0 489.95n 0 490.05n {vdd} 509.45n {vdd}
++ 509.55n 0 539.95n 0 540.05n {vdd} 560.45n {vdd} 560.55n 0 589.95n 0 590.05n {vdd} 611.45n {vdd}
++ 611.55n 0 639.95n 0 640.05n {vdd} 662.45n {vdd} 662.55n 0 689.95n 0 690.05n {vdd} 713.45n {vdd}
++ 713.55n 0 739.95n 0 740.05n {vdd} 764.45n {vdd} 764.55n 0 789.95n 0 790.05n {vdd} 815.45n {vdd}
++ 815.55n 0 839.95n 0 840.05n {vdd} 866.45n {vdd} 866.55n 0 889.95n 0 890.05n {vdd} 917.45n {vdd}
++ 917.55n 0 939.95n 0 940.05n {vdd} 968.45n {vdd} 968.55n 0 989.95n 0 990.05n {vdd} 1019.45n {vdd}
++ 1019.55n 0 1039.95n 0 1040.05n {vdd} 1070.45n {vdd} 1070.55n 0 1089.95n 0 1090.05n {vdd} 1121.45n {vdd}
++ 1121.55n 0 1139.95n 0 1140.05n {vdd} 1172.45n {vdd} 1172.55n 0 1189.95n 0 1190.05n {vdd} 1223.45n {vdd}
++ 1223.55n 0 1239.95n 0 1240.05n {vdd} 1274.45n {vdd} 1274.55n 0 1289.95n 0 1290.05n {vdd} 1325.45n {vdd}
++ 1325.55n 0 1339.95n 0 1340.05n {vdd} 1376.45n {vdd} 1376.55n 0 1389.95n 0 1390.05n {vdd} 1427.45n {vdd}
++ 1427.55n 0 1439.95n 0 1440.05n {vdd} 1478.45n {vdd} 1478.55n 0 1489.95n 0 1490.05n {vdd} 1529.45n {vdd}
++ 1529.55n 0 1539.95n 0 1540.05n {vdd} 1580.45n {vdd} 1580.55n 0 1589.95n 0 1590.05n {vdd} 1631.45n {vdd}
++ 1631.55n 0 1639.95n 0 1640.05n {vdd} 1682.45n {vdd} 1682.55n 0 1689.95n 0 1690.05n {vdd} 1733.45n {vdd}
++ 1733.55n 0 1739.95n 0 1740.05n {vdd} 1784.45n {vdd} 1784.55n 0 1789.95n 0 1790.05n {vdd} 1835.45n {vdd}
++ 1835.55n 0 1839.95n 0 1840.05n {vdd} 1886.45n {vdd} 1886.55n 0 1889.95n 0 1890.05n {vdd} 1937.45n {vdd}
++ 1937.55n 0 1939.95n 0 1940.05n {vdd} 1988.45n {vdd} 1988.55n 0 1989.95n 0 1990.05n {vdd} 2039.45n {vdd}
++ 2039.55n 0
++ )
+rboundary boundary_s boundary 50
+vdiff1 diff1_s 0 {vdd}
+rdiff1 diff1_s diff1 50
+rdiff0 0 diff0 50
+rpwr 0 pwr_dn 50
+vpwr5 pwr5_s 0 {vdd}
+rpwr5 pwr5_s pwr5 50
+vvdd5 vdda5 0 {vdd}
+
+* reference
+vse2 se2 0 0.65
+vsl2 sl2 0 0.65
+x2 pd2 se2 sl2 vref win eq diff1 boundary pwr_dn vdda 0 tyrlux_taps
+dpd2 0 pd2 sky130_fd_pr__model__parasitic__diode_ps2nw area=2500 pj=200
+
+* 50 uV between the summing nodes
+vse3 se3 0 0.65
+vsl3 sl3 0 0.65005
+x3 pd3 se3 sl3 vref win eq diff1 boundary pwr_dn vdda 0 tyrlux_taps
+dpd3 0 pd3 sky130_fd_pr__model__parasitic__diode_ps2nw area=2500 pj=200
+
+* summing nodes 100 mV below vref
+vse4 se4 0 0.55
+vsl4 sl4 0 0.55
+x4 pd4 se4 sl4 vref win eq diff1 boundary pwr_dn vdda 0 tyrlux_taps
+dpd4 0 pd4 sky130_fd_pr__model__parasitic__diode_ps2nw area=2500 pj=200
+
+* powered down with the controls running
+vse5 se5 0 0.65
+vsl5 sl5 0 0.65
+x5 pd5 se5 sl5 vref win eq diff1 boundary pwr5 vdda5 0 tyrlux_taps
+dpd5 0 pd5 sky130_fd_pr__model__parasitic__diode_ps2nw area=2500 pj=200
+
+.control
+set num_threads=1
+save i(vse2) i(vse3) i(vvdd5) v(pd2) v(pd4) v(x4.eq_g)
+tran 0.5n 200n
+
+* equalize leak, period 2
+meas tran qe2w integ i(vse2) from=145n to=150n
+meas tran qe3w integ i(vse3) from=145n to=150n
+let leak = abs(qe3w - qe2w) * 1e15
+echo "eq_leak_fc = $&leak"
+
+* equalize settling, period 2, less the pd offset of the reference instance
+meas tran tq4 when v(x4.eq_g)=0.9 fall=3
+meas tran vstart find v(pd4) at=144.9n
+meas tran vend find v(pd4) at=tq4
+meas tran vquiet find v(pd2) at=tq4
+let residual = abs((vend - 0.55) - (vquiet - 0.65)) / abs(vstart - 0.55) * 100
+echo "eq_residual_pct = $&residual"
+
+* power-down supply current over two periods
+meas tran ipd avg i(vvdd5) from=92.5n to=192.5n
+let ipd_na = abs(ipd) * 1e9
+echo "powerdown_na = $&ipd_na"
+.endc
+.end
