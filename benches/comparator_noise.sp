@@ -52,7 +52,6 @@ destroy all
 noise v(xdut.di_n, xdut.di_p) vd dec 20 10meg 1g
 setplot noise2
 let uv = inoise_total*1e6
-let vpark = vpark
 echo "park_clk_v = $&vpark"
 echo "input_noise_uv = $&uv"
 .endc

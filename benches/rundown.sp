@@ -83,7 +83,7 @@ echo "switch_shift_total_ns = $&shift_total"
 echo "switch_shift_diff_ns = $&shift_diff"
 
 * power-down supply current and iref pin
-meas tran ipd avg i(vvdd3) from=1200n to=2200n
+meas tran ipd avg i(vvdd3) from=1300n to=2150n
 meas tran vpin_max max v(iref3) from=100n to=2200n
 meas tran vpin_min min v(iref3) from=100n to=2200n
 let ipd_na = abs(ipd) * 1e9

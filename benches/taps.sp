@@ -14,6 +14,7 @@ vwin win_s 0 pulse(0 {vdd} 49.95n 100p 100p 39.9n 50n 40)
 rwin win_s win 50
 veq eq_s 0 pulse(0 {vdd} 44.95n 100p 100p 4.9n 50n 41)
 req eq_s eq 50
+* boundary, high from 40 ns of the previous period until k + 0.5 ns
 vboundary boundary_s 0 pwl(
 + 0n 0 39.95n 0 40.05n {vdd} 50.45n {vdd} 50.55n 0 89.95n 0 90.05n {vdd} 101.45n {vdd}
 + 101.55n 0 139.95n 0 140.05n {vdd} 152.45n {vdd} 152.55n 0 189.95n 0 190.05n {vdd} 203.45n {vdd}

@@ -102,6 +102,12 @@ module tyrlux_control (
             cycle <= cycle_next;
         end
 
+    // run-down count state
+    logic [7:0] count;
+    logic running;
+    logic stop;
+    logic [7:0] code;
+
     // schedule decode of the coming cycle
     logic in_frame_next, in_slot_next, frame_start_next, slot_start_next, second_half_next;
 
@@ -155,11 +161,18 @@ module tyrlux_control (
 
     // Gated clocks in the comparator and CMFB: their enables move on the
     // falling edge, while clk is low, so the cells never see a runt pulse.
-    logic in_frame;
+    // The comparator stops with the count, which saves its power for the
+    // rest of the slot.
+    logic in_frame, in_slot;
 
     always_ff @(posedge clk or posedge reset)
-        if (reset) in_frame <= 1'b0;
-        else in_frame <= in_frame_next;
+        if (reset) begin
+            in_frame <= 1'b0;
+            in_slot <= 1'b0;
+        end else begin
+            in_frame <= in_frame_next;
+            in_slot <= in_slot_next;
+        end
 
     logic [9:0] cycle_after;
     logic in_frame_after, in_slot_after;
@@ -179,16 +192,11 @@ module tyrlux_control (
             cmp_en <= 1'b0;
             cmfb_en <= 1'b0;
         end else begin
-            cmp_en <= in_slot_after;
+            cmp_en <= in_slot_after && (running || !in_slot);
             cmfb_en <= !in_frame && !in_frame_after;
         end
 
     // run-down count
-    logic [7:0] count;
-    logic running;
-    logic stop;
-    logic [7:0] code;
-
     assign stop = running && (!cmp || count == 8'd254);
     assign code = count + 8'd1;
 
