@@ -51,7 +51,7 @@ cdone done 0 5f
 .control
 set num_threads=1
 save vdda ready busy done ovf t7 t6 t5 t4 t3 t2 t1 t0 f7 f6 f5 f4 f3 f2 f1 f0 i(vvdda) xmacro.xafe.out_p xmacro.xafe.out_n xmacro.xafe.sum_e xmacro.xafe.sum_l
-tran 0.1n 11.485u 0 0.5n
+tran 0.1n 11.485u 0 2n
 
 * active power from the accepted start to done
 meas tran supply_avg avg i(vvdda) from=2.125u to=11.425u

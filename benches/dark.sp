@@ -38,7 +38,7 @@ riref iref_source iref 50
 .control
 set num_threads=1
 save out_p out_n
-tran 0.1n 8.86u 0 0.5n
+tran 0.1n 8.86u 0 2n
 
 * 38 whole periods of each frame, from the drain phase of period 1 to that of
 * period 39, away from the auto-zero release; out_p - out_n moves by the

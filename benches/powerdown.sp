@@ -32,7 +32,7 @@ riref iref_source iref 50
 .control
 set num_threads=1
 save vdda iref i(vvdda)
-tran 0.1n 11u 0 1n
+tran 0.1n 11u 0 2n
 
 * 1000 cycles after the first microsecond
 meas tran supply_avg avg i(vvdda) from=1u to=11u

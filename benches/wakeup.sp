@@ -38,7 +38,7 @@ cready ready 0 5f
 .control
 set num_threads=1
 save vdda ready out_p out_n vref vocm i(vsense_ota) i(vsense_cmfb)
-tran 0.1n 5u 0 1n
+tran 0.1n 5u 0 2n
 
 let half = v(vdda)[0]/2
 meas tran ready_at when v(ready)=$&half rise=1

@@ -1,9 +1,9 @@
 import io
+import subprocess
 
-import numpy as np
 import pytest
 
-from tyrlux import schedule, stimulus
+from tyrlux import light, schedule, stimulus
 
 
 def test_schedule_of_the_frames():
@@ -14,18 +14,51 @@ def test_schedule_of_the_frames():
     assert schedule.done_ns() == 11425.0
 
 
-@pytest.mark.parametrize("charge", [10.0, 20.0])
-def test_photocurrent_carries_the_pulse_charge(charge):
-    times, currents = stimulus.photocurrent(3.0, charge)
-    t = np.array(times) * 1e-9
-    i = np.array(currents)
-    first = schedule.period_starts_ns(0)[0] * 1e-9
-    one_period = (t >= first) & (t <= first + 40e-9)
-    assert np.trapezoid(i[one_period], t[one_period]) == pytest.approx(charge * 1e-15, rel=0.01)
-    assert np.trapezoid(i, t) == pytest.approx(80 * charge * 1e-15, rel=0.01)
-    peak = t[np.argmax(i[one_period]) + np.argmax(one_period)]
-    # the exponentially modified Gaussian at 3 ns peaks 9.31 ns after the period start
-    assert (peak - first) * 1e9 == pytest.approx(9.31, abs=stimulus.SAMPLE_NS)
+def simulate_light(tmp_path, tau, charge, period):
+    """Charge and centroid of one period of the written light source, from ngspice."""
+    stimulus_file = tmp_path / "light.spice"
+    with open(stimulus_file, "w") as stream:
+        stimulus.write(stream, tau, charge)
+    start = schedule.period_starts_ns(0)[period]
+    deck = tmp_path / "light.sp"
+    deck.write_text(f"""* light source check
+.param vdd=1.8
+.include {stimulus_file}
+xlight pd 0 boundary stimulus
+rload pd 0 1
+rboundary boundary 0 1k
+.control
+tran 0.05n {start + 41:g}n {start - 1:g}n 0.1n
+let charge = integ(-v(pd))
+let moment = integ(-v(pd)*(time - {start:g}n))
+meas tran q_start find charge at={start:g}n
+meas tran q_end find charge at={start + 40:g}n
+meas tran m_start find moment at={start:g}n
+meas tran m_end find moment at={start + 40:g}n
+let q_fc = (q_end - q_start)*1e15
+let centroid_ns = (m_end - m_start)/(q_end - q_start)*1e9
+echo "result $&q_fc $&centroid_ns"
+.endc
+.end
+""")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=120)
+    lines = [line.split() for line in run.stdout.splitlines() if line.startswith("result ")]
+    assert run.returncode == 0 and len(lines) == 1, run.stdout + run.stderr
+    return float(lines[0][1]), float(lines[0][2])
+
+
+@pytest.mark.parametrize("tau", [1.0, 3.0, 5.0])
+def test_light_source_carries_pulse_charge_and_centroid(tmp_path, tau):
+    charge, centroid = simulate_light(tmp_path, tau, 20.0, 5)
+    # the tail of the pulse before adds a little at 5 ns
+    assert charge == pytest.approx(20.0 * light.cumulative(40.0, tau), rel=5e-3)
+    assert centroid == pytest.approx(light.centroid(tau), abs=0.03)
+
+
+def test_light_source_scales_with_charge(tmp_path):
+    charge, _ = simulate_light(tmp_path, 3.0, 10.0, 0)
+    assert charge == pytest.approx(10.0, rel=5e-3)
 
 
 def test_boundary_edges_at_midpoints():

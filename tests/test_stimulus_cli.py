@@ -3,13 +3,12 @@ import pytest
 from tyrlux import stimulus
 
 
-def test_dark_stimulus_has_no_current(tmp_path):
+def test_dark_stimulus_has_no_light(tmp_path):
     output = tmp_path / "dark.spice"
     stimulus.main(["--tau", "3", "--charge", "0", "--output", str(output)])
     text = output.read_text()
-    assert "ilight" in text
-    times, currents = stimulus.photocurrent(3.0, 0.0)
-    assert max(currents) == 0.0
+    assert "ilight pd ground 0" in text
+    assert "blight" not in text
 
 
 def test_negative_charge_fails():

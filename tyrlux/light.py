@@ -12,7 +12,7 @@ PERIODS = 40
 
 
 def _normal_cdf(x):
-    return 0.5 * (1.0 + np.vectorize(math.erf)(np.asarray(x, dtype=float) / math.sqrt(2.0)))
+    return 0.5 * (1.0 + np.vectorize(math.erf, otypes=[float])(np.asarray(x, dtype=float) / math.sqrt(2.0)))
 
 
 def _check(tau_ns, sigma_ns):

@@ -8,30 +8,40 @@ driven through 50 ohm in the deck), both on the logic's fixed schedule.
 import argparse
 import sys
 
-import numpy as np
 
 from . import light, schedule
 
-SAMPLE_NS = 0.5
 PULSE_SPAN_NS = 50.0
 
+# The light is a behavioural source evaluated at every time point, because
+# each PWL corner would be a simulator breakpoint and a sampled pulse train
+# of 80 pulses sets the pace of a whole-channel run. Each pulse is the
+# Gaussian convolved with the exponential, written with erfc, and erfc is
+# the rational Chebyshev fit whose fractional error is under 1.2e-7. The
+# parts are separate sources so that each is evaluated once a time point.
+# Times are in ns, carried as volts.
+LIGHT_FRAME = """\
+.subckt light_frame out ground start=0
+bindex index ground v=floor((time-start)/light_period)
+bx0 x0 ground v=(time-start)*1e9-light_period_ns*v(index)
+bx1 x1 ground v=v(x0)+light_period_ns
+* the pulse of this period, and the tail of the one before
+bgate0 gate0 ground v=u(v(index)+0.5)*u(light_periods-0.5-v(index))
+bgate1 gate1 ground v=u(v(index)-0.5)*u(light_periods+0.5-v(index))
+xpulse0 out ground x0 gate0 light_pulse
+xpulse1 out ground x1 gate1 light_pulse
+.ends light_frame
 
-
-def photocurrent(tau_ns, charge_fc):
-    """(time_ns, current_a) points of both frames, overlapping tails summed."""
-    times = [0.0]
-    currents = [0.0]
-    for frame in (0, 1):
-        starts = np.array(schedule.period_starts_ns(frame))
-        grid = np.arange(starts[0], starts[-1] + PULSE_SPAN_NS, SAMPLE_NS)
-        current = np.zeros_like(grid)
-        for start in starts:
-            after = grid >= start
-            current[after] += light.density(grid[after] - start, tau_ns)
-        current *= charge_fc * 1e-15 / 1e-9
-        times += [grid[0] - SAMPLE_NS] + list(grid) + [grid[-1] + SAMPLE_NS]
-        currents += [0.0] + list(current) + [0.0]
-    return times, currents
+.subckt light_pulse out ground x gate
+bw w ground v=-((v(x)-light_mu_ns)/light_sigma_ns - light_sigma_ns/light_tau_ns)/sqrt(2)
+bt t ground v=1/(1+0.5*abs(v(w)))
+bp p ground v=-1.26551223+v(t)*(1.00002368+v(t)*(0.37409196+v(t)*(0.09678418+v(t)*(-0.18628806
++ +v(t)*(0.27886807+v(t)*(-1.13520398+v(t)*(1.48851587+v(t)*(-0.82215223+v(t)*0.17087277))))))))
+ba a ground v=light_sigma_ns*light_sigma_ns/(2*light_tau_ns*light_tau_ns)-(v(x)-light_mu_ns)/light_tau_ns
+bcurrent out ground i=v(gate)*light_charge/(light_tau_ns*1e-9)*(u(v(w))*0.5*v(t)*exp(v(a)-v(w)*v(w)+v(p))
++ +(1-u(v(w)))*exp(v(a))*(1-0.5*v(t)*exp(-v(w)*v(w)+v(p))))
+.ends light_pulse
+"""
 
 
 def boundary(vdd):
@@ -48,25 +58,26 @@ def boundary(vdd):
     return times, volts
 
 
-def _pwl(times_ns, values, unit):
-    pairs = [f"{t:.4f}n {v:.6g}{unit}" for t, v in zip(times_ns, values)]
-    lines = []
-    for index in range(0, len(pairs), 6):
-        lines.append("+ " + " ".join(pairs[index:index + 6]))
-    return "\n".join(lines)
-
-
 def write(stream, tau_ns, charge_fc, vdd_param="vdd"):
-    times, currents = photocurrent(tau_ns, charge_fc)
+    """The stimulus subcircuit for one lifetime and charge a pulse."""
     edge_times, edge_volts = boundary(1.0)
     stream.write(f"* photocurrent {tau_ns:g} ns, {charge_fc:g} fC a pulse, and boundary edges\n")
     stream.write("* written by tyrlux.stimulus\n")
+    stream.write(f".param light_tau_ns={tau_ns:.9g} light_sigma_ns={light.SIGMA_NS:.9g} "
+                 f"light_mu_ns={light.PEAK_NS:.9g} light_charge={charge_fc:.9g}f\n")
+    period_ns = schedule.PERIOD_CYCLES * schedule.CLOCK_PERIOD_NS
+    stream.write(f".param light_period={period_ns:g}n light_period_ns={period_ns:g} "
+                 f"light_periods={schedule.PERIODS}\n")
+    stream.write(LIGHT_FRAME)
     stream.write(".subckt stimulus pd ground boundary_source\n")
-    stream.write("ilight pd ground pwl(\n")
-    stream.write(_pwl(times, currents, "") + ")\n")
+    if charge_fc > 0:
+        for frame in (0, 1):
+            start = schedule.period_starts_ns(frame)[0]
+            stream.write(f"xframe{frame} pd ground light_frame start={start:g}n\n")
+    else:
+        stream.write("ilight pd ground 0\n")
     stream.write("vboundary boundary_source ground pwl(\n")
-    scaled = [f"{{{vdd_param}*{v:g}}}" for v in edge_volts]
-    pairs = [f"{t:.4f}n {v}" for t, v in zip(edge_times, scaled)]
+    pairs = [f"{t:.4f}n {{{vdd_param}*{v:g}}}" for t, v in zip(edge_times, edge_volts)]
     stream.write("\n".join("+ " + " ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)) + ")\n")
     stream.write(".ends stimulus\n")
 

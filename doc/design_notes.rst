@@ -1,0 +1,138 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and what we changed.
+Figures come from schematic simulations in ngspice of the bench named, at the corner
+given.
+
+Taps
+----
+
+Power-down leakage
+   The first taps cell drew 156 nA at ff_hot in power-down and the first run-down
+   52 nA. Regular ``pfet_01v8`` logic at L = 0.15 leaks about 2 nA for each 0.42 um
+   there. Every logic PMOS is now high-Vt, which brings the taps to about 2 nA and
+   the run-down well under 1 nA (``taps_eq`` and ``rundown``, ff_hot).
+
+Switch type
+   Regular-Vt NMOS switches at a 0.8 V node and 1.62 V measured 140 kohm to
+   1.3 Mohm. Every signal switch is now ``nfet_01v8_lvt``.
+
+Drain injection at ss_cold
+   The dark injection was 0.087 fC a period at ss_cold. The drain switch's charge on
+   the photodiode reached the early tap through the incomplete equalize. A 0.42 um
+   dummy on the 1.1 um drain switch brought it to 0.0085 fC. A full half-size dummy
+   over-corrects to +0.03 fC, so the dummy is sized between the two and has to be
+   revisited when the equalize drive changes.
+
+Equalize settling over corners
+   With the gate driven to vdda the equalize resistance moves by about 2.3 times
+   over the corners. At ss_cold 17.5 % of a 100 mV photodiode step is left after
+   5 ns, while the leak at ff_hot (0.008 fC) leaves no room for a stronger switch.
+   This is open. The likely fix is a gate level for the equalize switches from a
+   small replica bias, so that the on-resistance follows a resistor and not the
+   threshold and supply.
+
+Run-down
+--------
+
+Model bins at the corners
+   The run-down current was 6 % off at ss_cold and ff_hot when the reference was one
+   device of 25 fingers, because it fell into other model bins than the 1 um output
+   units. The reference is now 25 copies of the output unit, which keeps it within
+   about 1.5 %.
+
+Simulation cost
+   Drawn as 25 separate units with a cascode each, the three references held 150 of
+   the macro's 600 transistors, and a whole conversion ran far past its CPU budget.
+   The references now share one cascode each and use copies (``mult``) of the unit.
+   Their mismatch sets only the absolute current, not the 0.6 ratio, which comes
+   from the five output units a side, and these stay separate instances.
+
+Ratio under mismatch
+   With fixed-seed mismatch the 0.6 ratio moved by up to 1.6 % over five samples at
+   tt, against 0.5 %. The output units need about six times their area in strong
+   inversion, or unit rotation. This is open.
+
+Integrator
+----------
+
+OTA gain
+   The first OTA reached 59 to 60 dB. Low-Vt PMOS cascodes at L = 0.5 gave a gm ro
+   of only about 10, and the input pair at L = 0.35 had 15 uS of output conductance.
+   Cascodes at L = 1 to 2, the input pair at L = 1 and weakly inverted output
+   sources (48/2) give 63 dB at ss_cold and 67 dB at tt (``ota``).
+
+Input pair type
+   An NMOS input pair left about 70 mV for its tail at ss_cold with the gate common
+   mode at vocm - 0.16 V (0.65 V). The pair is now low-Vt PMOS with its well tied to
+   the tail. Regular PMOS needed about 1.2 V of source-gate voltage at 2 uA/um, so
+   every analog PMOS is low-Vt.
+
+Output range at ss_cold
+   Raising the NMOS cascode bias with an L = 2 cascode pushed the folding node to
+   0.37 V, and the gain at the low end of the output range fell to 49 dB. A retuned
+   weak diode (0.55/2) holds the folding node at 0.26 V.
+
+CMFB reference error
+   A self-cascoded replica of the output sink held its drain at 0.14 V and gave 10
+   to 21 mV of common-mode error. A plain diode replica sized for the sink's lower
+   drain voltage gives 0.5, 1.5 and 0.1 mV at tt, ss_cold and ff_hot.
+
+Logic leakage
+   Minimum-length logic in the integrator leaked about 54 nA an inverter at ff_hot,
+   370 nA in power-down. The integrator's logic is now at L = 0.5 with minimum
+   widths, 26 nA in all.
+
+Comparator and bias
+-------------------
+
+Trim step over corners
+   With a strong tail switch the trim step moved from 0.96 mV at ss_cold to 2.6 mV at
+   ff_hot, because the offset that one unit capacitor makes follows the input pair's
+   overdrive. A weak tail (0.8/0.5) and a 0.42/0.3 unit give 0.7 to 1.56 mV. The
+   step at ff_hot (1.56 mV) and the range at ss_cold (23 mV) still miss 1.5 mV and
+   25 mV, because the two ends cannot both be met with this scheme.
+
+Untrimmed offset
+   Small input and latch devices gave an offset sigma of about 14 mV. An input pair
+   of 2 x 4/0.5 a side and latch pairs of 1.5/0.3 bring the worst of ten samples to
+   about 7 mV.
+
+Bias start-up at ss_cold
+   The bias took 2.6 us to settle at ss_cold. The kick pulled the PMOS gate and the
+   detector released it before the loop carried current, so the core crept up from
+   a low current. The kick now pulls the NMOS gate from vdda, so the core settles
+   from above, and a stronger detector stops it. Settling is now 0.9 us at ss_cold
+   (``bias``).
+
+Divider leakage
+   The vocm divider's top switch (1/0.15 PMOS with the whole supply across it) leaked
+   29 nA at ff_hot in power-down. A high-Vt 2/0.35 switch brings the bias cell to
+   0.16 nA.
+
+Power-down operating point
+   At ss_cold the power-down operating point failed to converge, with vref and vocm
+   floating and a hold device at L = 20, past the model's largest bin. vref and vocm
+   are now clamped in power-down and the hold device is two L = 8 devices in series.
+
+Whole channel and benches
+-------------------------
+
+Cosimulation vector order
+   The control logic's outputs never moved in the first cosimulation. d_cosim maps
+   its port list onto the Verilog vectors most significant bit first, so the first
+   listed output was bit 28. The wrapper now concatenates its outputs in the order
+   of the instance line.
+
+Conversion time
+   The first whole conversion took about 90 s of CPU a microsecond, over 17 minutes
+   for the 11.5 us run. XSPICE cuts the truncation tolerance to 1 whenever an A
+   device is present; restoring the analog default (``xtrtol=7``) removed about a
+   fifth of the time points, KLU shortened each, the light is sampled every 0.5 ns
+   instead of 0.25 ns, and the trim and reference copies above removed 120
+   transistors. The comparator now also stops with the count.
+
+Leakage at the summing nodes in benches
+   The default gmin puts about 0.65 pA across each junction on the photodiode, which
+   reads as about 0.03 fC a period in the dark. The taps benches set gmin to 1e-15.
