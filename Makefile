@@ -46,7 +46,7 @@ check-rtl: build/rtl/control_tb.vvp
 	vvp -n $< | tee build/rtl/control_tb.log
 	@grep -q "^1 passed, 0 failed" build/rtl/control_tb.log
 
-check-python:
+check-python: rtl
 	$(PYTHON) -m pytest -q tests
 
 check: check-rtl check-python

@@ -161,8 +161,8 @@ module tyrlux_control (
 
     // Gated clocks in the comparator and CMFB: their enables move on the
     // falling edge, while clk is low, so the cells never see a runt pulse.
-    // The comparator stops with the count, which saves its power for the
-    // rest of the slot.
+    // The comparator runs only while the count does, and the CMFB refreshes
+    // only outside frames and while the comparator is idle.
     logic in_frame, in_slot;
 
     always_ff @(posedge clk or posedge reset)
@@ -187,13 +187,16 @@ module tyrlux_control (
              (cycle_after >= 10'(SLOT_DIFF) && cycle_after < 10'(SLOT_DIFF + SLOT_CYCLES)));
     end
 
+    logic counting_after;
+    assign counting_after = in_slot_after && (running || !in_slot);
+
     always_ff @(negedge clk or posedge reset)
         if (reset) begin
             cmp_en <= 1'b0;
             cmfb_en <= 1'b0;
         end else begin
-            cmp_en <= in_slot_after && (running || !in_slot);
-            cmfb_en <= !in_frame && !in_frame_after;
+            cmp_en <= counting_after;
+            cmfb_en <= !in_frame && !in_frame_after && !counting_after;
         end
 
     // run-down count

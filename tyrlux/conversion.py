@@ -3,6 +3,7 @@
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
@@ -11,7 +12,9 @@ from . import schedule, stimulus, waveform
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "channel.sp"
 STIMULUS_LINE = re.compile(r"^\.include \$ROOT/build/stimulus/light_\S+\.spice$", re.MULTILINE)
-TIMEOUT_S = 1800
+INCLUDE_LINE = re.compile(r"^\.include \$ROOT/(\S+)$", re.MULTILINE)
+LOGIC_IMAGE = "build/rtl/tyrlux_control.vvp"
+TIMEOUT_S = 2400
 
 
 class ConversionError(RuntimeError):
@@ -27,8 +30,19 @@ def signoff_environment():
         raise ConversionError(f"{missing.args[0]} is not set; run this from signoff") from None
 
 
+def _inline(text):
+    """Project includes written out in place, with the project's path filled in."""
+    def expand(match):
+        return _inline((ROOT / match.group(1)).read_text())
+    return INCLUDE_LINE.sub(expand, text).replace("$ROOT", str(ROOT))
+
+
 def write_deck(folder, tau_ns, charge_fc, header, netlist):
-    """The channel deck with this run's light, models and cells."""
+    """The channel deck with this run's light, models and cells.
+
+    Each run gets its own copy of the logic's Icarus image, because runs
+    that share one file interfere when they load it at the same time.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     light_file = folder / "light.spice"
     with open(light_file, "w") as stream:
@@ -37,8 +51,9 @@ def write_deck(folder, tau_ns, charge_fc, header, netlist):
     text, count = STIMULUS_LINE.subn(f".include {light_file}", text)
     if count != 1:
         raise ConversionError(f"{DECK}: expected one stimulus include, found {count}")
+    shutil.copy(ROOT / LOGIC_IMAGE, folder / "control.vvp")
     title, body = text.split("\n", 1)
-    body = body.replace("$ROOT", str(ROOT))
+    body = _inline(body).replace(str(ROOT / LOGIC_IMAGE), "control.vvp")
     deck = folder / "run.sp"
     deck.write_text(f"{title} ({tau_ns:g} ns, {charge_fc:g} fC)\n"
                     f".include {header}\n.include {netlist}\n{body}")

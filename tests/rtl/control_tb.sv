@@ -99,6 +99,7 @@ module control_tb;
         #1;
         if (win) check(!az && !cmfb_en && !cmp_en, "clocked element or az during a window");
         if (rd_en) check(!win && !eq, "run-down during a frame");
+        check(!(cmp_en && cmfb_en), "comparator and CMFB clocked together");
     end
     always @(negedge clk) begin
         #1;

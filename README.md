@@ -1,0 +1,115 @@
+# Tyrlux
+
+Tyrlux is a single-channel fluorescence-lifetime readout macro on SKY130 for a wearable
+oxygen-sensing patch. It measures the mean arrival time (the centroid) of a repeated
+fluorescence pulse by the center-of-mass method, in two frames of 40 excitation pulses,
+and returns two 8-bit codes. A two-point calibration turns their ratio into a lifetime,
+which must stay within 300 ps of the truth from 1 to 5 ns.
+
+## How it works
+
+Each frame has 40 excitation periods of 50 ns (five cycles of the 100 MHz clock). In
+period k the photocurrent goes to the early tap from 0 ns to a boundary at k + 0.5 ns and
+to the late tap from there to 40 ns. The drain tap holds the photodiode at vref from 40 to
+45 ns, and a pair of weak equalize switches joins it to both summing nodes from 45 to
+50 ns. Summed over the difference frame, early minus late charge is 40 Q (20 ns - tc) / 20 ns
+for a pulse of charge Q and centroid tc, whatever the pulse shape. The total frame sends
+the whole window to the early tap and gives 40 Q.
+
+A fully differential integrator collects both taps. After each frame a run-down source
+discharges it at a fixed rate in a slot of exactly 256 cycles, and a StrongARM comparator
+stops the count at the zero crossing. The total frame runs down with 5 units of 40 nA a
+side and the difference frame with 3, so
+
+    tc = 20 ns - 12 ns * (code_diff - 1.5) / (code_total - 1.5)
+
+where 1.5 is the counting latency: the count rounds the crossing up and stops one cycle
+after the first decision past zero. The lifetime is a * ratio + b, with a and b from
+conversions at 1 and 5 ns.
+
+The photodiode capacitance is what limits the scheme, so three measures keep the
+photodiode and the integrator still. The weak equalize switches hand the photodiode from
+vref to both summing nodes at once, so the charge it carries is common mode. Auto-zero
+capacitors of 3 pF between the summing nodes and the OTA store the offset while the
+outputs of the integrating capacitors sit at vocm, so every frame starts from zero with
+both summing nodes at one potential. No clocked element touches the integrator during a
+frame: the CMFB refreshes and the comparator fires only outside frames.
+
+```
+              boundary                                     iref
+                 |                                           |
+ pd --+--[ taps: early | late | drain ]==sum_e/sum_l==[ integrator ]==out_p/out_n==[ comparator + trim ]--cmp--+
+      |          ^ win eq diff     ^ vref              ^ az   ^ CMFB (clk, cmfb_en)      ^ clk, cmp_en       |
+    C_pd         |                                     |                                                     v
+                 +---------------------- [ control logic (SystemVerilog) ] <------------ clk  start  pwr_dn
+                                          az win eq diff rd_en rd_diff cmfb_en cmp_en  excite ready busy done codes
+                                          |
+                                 [ run-down source ] --> sum_e (PMOS, sourcing), sum_l (NMOS, sinking)
+ [ beta-multiplier bias, start-up, power-down ] --> OTA, CMFB, vref, vocm
+```
+
+A conversion is auto-zero (9 cycles from the accepted start), the total frame (200
+cycles), its run-down slot (256), auto-zero (8), the difference frame (200) and its slot
+(256): 930 cycles, 9.3 us, whatever the codes. The first excitation period starts 9
+cycles and the second frame 473 cycles after the accepted start edge. Ready rises 180
+cycles after power-down is released.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdda, vssa | supply | Analog supply, 1.62 to 1.98 V |
+| vddd, vssd | supply | Logic supply, same range |
+| pd | analog | Photodiode cathode (n-well); the anode is the substrate |
+| iref | analog in | 1.0 uA reference current into the pin; shunted to vssa in power-down |
+| clk | in | 100 MHz clock |
+| boundary | in | High from the drain phase of the previous period until k + 0.5 ns |
+| pwr_dn | in | Power-down, active high; also resets the logic |
+| start | in | Conversion request; a rising edge counts only while ready and idle |
+| trim_p[4:0], trim_n[4:0] | in | Comparator trim, binary weighted, one side each |
+| ready | out | High 180 cycles after pwr_dn falls |
+| excite | out | Excitation trigger, high in the first cycle of every period of a frame |
+| busy, done | out | Conversion running; codes valid until the next accepted start |
+| code_total[7:0], code_diff[7:0], overflow | out | Results; a count that reaches 255 sets overflow |
+
+The start input passes a two-flop synchronizer, so the accepted edge is the second rising
+clock edge after the one that first samples start high, and busy rises on it.
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The sign-off tool `signoff` must be on the path, with ngspice 45 (built with XSPICE and
+the Icarus cosimulation shim), xschem, Icarus Verilog and the SKY130 PDK under
+`$PDK_ROOT`. The Python scripts need NumPy and pytest. Only a last line of
+`SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means every failure
+is on the pending list in `signoff/pending`.
+
+One conversion at typical (3 ns, 20 fC), printing the codes, the centroid and its error:
+
+    make conversion
+
+The tests: the logic's sequence test in Icarus, the Python tests, then `signoff run` on
+every configuration in `signoff/`:
+
+    make test
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `cells/` | Leaf cells as xschem schematics and symbols |
+| `netlist/` | Hand-written SPICE levels above the cells, and the logic's cosimulation wrapper |
+| `rtl/` | Conversion control in SystemVerilog, and its d_cosim wrapper |
+| `benches/` | ngspice testbenches, one deck a bench |
+| `tyrlux/` | Python: reference centroid, stimulus writer, waveform reader, code conversion, command benches |
+| `tests/` | pytest tests, the Icarus sequence test, and test inputs in `tests/cases/` |
+| `tools/wireload.py` | Estimated wire loads added to every schematic netlist |
+| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `doc/` | Design review and design notes |
+
+Schematic netlists get estimated wire loads by one rule: every net inside a cell that is
+not a supply carries 0.5 fF to vssa for each device terminal on it (a 5 um run of metal 1
+at about 0.1 fF/um), and at least 1 fF.
