@@ -94,6 +94,14 @@ Trim step over corners
    step at ff_hot (1.56 mV) and the range at ss_cold (23 mV) still miss 1.5 mV and
    25 mV, because the two ends cannot both be met with this scheme.
 
+Trim step after the simulation-cost change
+   With each trim bit drawn as copies of the unit instead of separate instances, the
+   regeneration nodes carry fewer estimated wire loads, so each unit capacitor moves
+   the offset further. The step at ff_hot rose to 1.7 to 1.9 mV (``comparator``, ten
+   samples) and the range at ss_cold to 27 mV, which now meets 25 mV. The step at
+   ff_hot is open: a smaller unit or a second, finer unit for the two low bits would
+   restore it.
+
 Untrimmed offset
    Small input and latch devices gave an offset sigma of about 14 mV. An input pair
    of 2 x 4/0.5 a side and latch pairs of 1.5/0.3 bring the worst of ten samples to
@@ -132,6 +140,40 @@ Conversion time
    fifth of the time points, KLU shortened each, the light is sampled every 0.5 ns
    instead of 0.25 ns, and the trim and reference copies above removed 120
    transistors. The comparator now also stops with the count.
+
+Light as a sampled waveform
+   A PWL photocurrent sampled every 0.5 ns made each of its 8,000 corners a
+   breakpoint, and every breakpoint cost about four time points of the whole macro
+   (a 1 us probe went from 2,800 to 10,000 time points with 2,000 such corners). The
+   light is now a set of behavioural sources that evaluate the convolved pulse at
+   every time point, and a dark run has no light source at all.
+
+CMFB refresh and simulation time
+   With the CMFB refreshing, every clock cycle costs about 48 time points, against 28
+   in power-down. The CMFB now pauses while the comparator counts, which also keeps
+   the two clocked blocks from running together, and refreshes again once the count
+   has stopped.
+
+Uncalibrated centroid at tt
+   The first whole conversion at tt (3 ns, 20 fC) read codes 182 and 101, a centroid
+   of 13.4 ns against 10.5 ns. Waveforms of the difference frame show three causes.
+   The summing nodes part by up to 9 mV during a pulse, because the loop's unity gain
+   is about 40 MHz rather than 70 MHz, so when the boundary moves the photodiode to
+   the late tap it carries the charge not yet integrated with it; with the tap switch
+   this acts as an RC delay of about 1.1 ns on the light. The equalize switches left
+   18 % of the 23 to 27 mV step between vref and the drooped summing nodes on the
+   photodiode, and that charge (about 1 fC a period) lands in the early tap at every
+   window start, which weighs the difference frame more than the total frame. The
+   boundary reaches the tap switches about 1 ns late, which moves the other way.
+   The equalize switches are now L = 0.3 instead of 0.6, which leaves 0.3 % of the
+   step at tt and 5.6 % at ss_cold, at the price of 0.017 fC of leak at ff_hot
+   against the 0.01 fC budget. The loop bandwidth is still open.
+
+Logic image shared between parallel runs
+   Three of four conversions run side by side from one Icarus image lost their
+   cosimulation ("input counts: 4/0") and ran with the logic absent. Each run now
+   gets its own copy of the image, and a run whose done output is low at the end
+   fails.
 
 Leakage at the summing nodes in benches
    The default gmin puts about 0.65 pA across each junction on the photodiode, which

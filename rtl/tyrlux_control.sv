@@ -108,7 +108,18 @@ module tyrlux_control (
     logic stop;
     logic [7:0] code;
 
-    // schedule decode of the coming cycle
+    // schedule decode
+    function automatic logic frame_cycle(input logic [9:0] c);
+        return (c >= 10'(FRAME_TOTAL) && c < 10'(SLOT_TOTAL)) ||
+               (c >= 10'(FRAME_DIFF) && c < 10'(SLOT_DIFF));
+    endfunction
+
+    function automatic logic slot_cycle(input logic [9:0] c);
+        return (c >= 10'(SLOT_TOTAL) && c < 10'(SLOT_TOTAL + SLOT_CYCLES)) ||
+               (c >= 10'(SLOT_DIFF) && c < 10'(SLOT_DIFF + SLOT_CYCLES));
+    endfunction
+
+    // the coming cycle
     logic in_frame_next, in_slot_next, frame_start_next, slot_start_next, second_half_next;
 
     always_comb begin
@@ -117,12 +128,8 @@ module tyrlux_control (
             (cycle_next == 10'(FRAME_TOTAL) || cycle_next == 10'(FRAME_DIFF));
         slot_start_next = busy_next &&
             (cycle_next == 10'(SLOT_TOTAL) || cycle_next == 10'(SLOT_DIFF));
-        in_frame_next = busy_next &&
-            ((cycle_next >= 10'(FRAME_TOTAL) && cycle_next < 10'(SLOT_TOTAL)) ||
-             (cycle_next >= 10'(FRAME_DIFF) && cycle_next < 10'(SLOT_DIFF)));
-        in_slot_next = busy_next &&
-            ((cycle_next >= 10'(SLOT_TOTAL) && cycle_next < 10'(SLOT_TOTAL + SLOT_CYCLES)) ||
-             (cycle_next >= 10'(SLOT_DIFF) && cycle_next < 10'(SLOT_DIFF + SLOT_CYCLES)));
+        in_frame_next = busy_next && frame_cycle(cycle_next);
+        in_slot_next = busy_next && slot_cycle(cycle_next);
     end
 
     // excitation periods
@@ -174,18 +181,10 @@ module tyrlux_control (
             in_slot <= in_slot_next;
         end
 
-    logic [9:0] cycle_after;
+    // the cycle after this one, for the falling-edge enables
     logic in_frame_after, in_slot_after;
-
-    always_comb begin
-        cycle_after = cycle + 10'd1;
-        in_frame_after = busy &&
-            ((cycle_after >= 10'(FRAME_TOTAL) && cycle_after < 10'(SLOT_TOTAL)) ||
-             (cycle_after >= 10'(FRAME_DIFF) && cycle_after < 10'(SLOT_DIFF)));
-        in_slot_after = busy &&
-            ((cycle_after >= 10'(SLOT_TOTAL) && cycle_after < 10'(SLOT_TOTAL + SLOT_CYCLES)) ||
-             (cycle_after >= 10'(SLOT_DIFF) && cycle_after < 10'(SLOT_DIFF + SLOT_CYCLES)));
-    end
+    assign in_frame_after = busy && frame_cycle(cycle + 10'd1);
+    assign in_slot_after = busy && slot_cycle(cycle + 10'd1);
 
     logic counting_after;
     assign counting_after = in_slot_after && (running || !in_slot);
