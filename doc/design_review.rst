@@ -26,15 +26,19 @@ what changed, and the test or run that covers it now.
      - Rows ``dark_charge_total_frame`` and ``dark_charge_difference_frame`` (bench
        ``dark``, every corner, real residual and 0.1 mV forced, at most 0.03 fC a
        period), ``channel_centroid`` at every corner, and the sequence test's check
-       that no enable is high during a window.
+       that no enable is high during a window. The dark rows are not met yet: the
+       total frame holds 0.015 fC with the real residual but 0.057 fC with 0.1 mV
+       forced, and the difference frame reaches 0.12 to 0.18 fC.
    * - R2
      - A frame started from the OTA offset held in unity feedback. A 5 mV offset put
        6 fC into both codes.
      - major
      - The output plates of Cf sit at vocm during auto-zero, so each frame starts from
        zero differential output while the auto-zero capacitors hold the offset.
-     - Row ``dark_codes`` (bench ``darkconversion``, a dark conversion at every corner
-       with fixed-seed mismatch, both codes within 0.5 LSB of the counting latency).
+     - Row ``dark_codes`` (bench ``darkconversion``, a dark conversion with two
+       fixed-seed mismatch samples, both codes within 0.5 LSB of the counting
+       latency). It runs at tt only; ss_cold and ff_hot are not run yet, to keep CI
+       near its time aim.
    * - R3
      - The second frame began a data-dependent time after start, so light fell into
        drain and equalize on a fixed bench schedule.
@@ -82,7 +86,10 @@ what changed, and the test or run that covers it now.
        the end of auto-zero returned 5 to 12 fC through the photodiode, part of it
        independent of the light.
      - major
-     - Equalize switches of about 12 kohm each, with the settling shown in the taps
-       bench. A 10 fC conversion on transistors is run beside the 20 fC one.
-     - Bench ``taps`` (settling of a 100 mV photodiode step in 5 ns) and the 10 fC
-       conversion of the ``lifetime`` bench.
+     - Stronger equalize switches (L = 0.3, about 6 kohm at tt), and a 10 fC
+       conversion on transistors beside the 20 fC ones.
+     - Row ``taps_equalize_settling`` (0.3 % left at tt, 5.6 % at ss_cold against
+       5 %) and the stretch row ``lifetime_transistors_10fc``. The case held: with
+       the calibration from 20 fC the 10 fC conversion at 3 ns reads 656 ps off, so
+       charge that does not scale with the light is still there. It stays open on
+       the pending list.

@@ -21,6 +21,7 @@ def figures(codes_path, tau_ns):
         "centroid_ns": centroid,
         "reference_centroid_ns": reference,
         "centroid_error_ns": centroid - reference,
+        "uncalibrated_lifetime_ns": centroid - codes.INSTRUMENT_CENTROID_NS,
     }
 
 

@@ -77,7 +77,64 @@ clock edge after the one that first samples start high, and busy rises on it.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (with estimated wire loads) in
+ngspice, from one whole run of `signoff run signoff/tyrlux.toml` on this revision;
+nothing is drawn or extracted yet, and the real-number model is not built. "Worst" is
+the worst corner or sample. Rows that are not met stand in `signoff/pending` with their
+reasons.
+
+| Row | Limit | Worst (where) | Status |
+|---|---|---|---|
+| Lifetime error at 3 ns, 20 fC, calibrated at 1 and 5 ns (lifetime_transistors) | at most 300 ps | 26 ps (tt) | met |
+| Lifetime error at 3 ns, 10 fC, same calibration (stretch, reported) | 300 ps | 656 ps (tt) | not met, reported |
+| Uncalibrated centroid error, 3 ns, 20 fC (channel_centroid) | within 1 ns | +4.13 ns (ss_cold); +2.14 ns at tt, +0.93 ns at ff_hot | not met, pending |
+| Active power (active_power) | at most 600 uW | 222 uW (tt) | met |
+| OTA DC gain over the output range (ota_dc_gain) | at least 60 dB | 63.3 dB (ss_cold) | met |
+| Integrating-loop phase margin with Cpd (loop_phase_margin) | at least 60 deg | 73.9 deg (ss_cold), unity gain 39 to 43 MHz | met |
+| CMFB loop phase margin (cmfb_phase_margin) | at least 45 deg | 54.8 deg (tt) | met |
+| Comparator residual offset after trim, 10 samples (comparator_offset_trimmed) | at most 1.5 mV | 0.97 mV (ff_hot) | met |
+| Comparator offset before trim (reported) | | 7.28 mV (ss_cold) | reported |
+| Comparator drift with the 27 C code held (reported) | | 1.69 mV (ss_cold) | reported |
+| Comparator input noise, .noise estimate (reported) | | 1225 uV (ss_cold) | reported |
+| Bias after a slow supply ramp (bias_startup) | within 2 % | below 1e-5 % (all) | met |
+| Ready after release (wakeup_ready) | at most 2 us | 1.795 us (all) | met |
+| Bias at ready (wakeup_bias) | within 2 % | 0.002 % (ff_hot) | met |
+| Output common mode at ready (wakeup_common_mode) | within 10 mV | 1.71 mV (ss_cold) | met |
+| Power-down current, ff_hot (powerdown_current) | at most 200 nA | 170 nA | met |
+| Power-down current, stretch | 50 nA | 170 nA | not met, reported |
+| Lifetime error over corners, both intensities (model) | 300 ps | | not built, pending |
+| Model against transistors (model_agreement) | 2 LSB | | not built, pending |
+| Logic bench, reset test and flow rows | | | not built, pending |
+
+The project's own rows, from the block budgets and the design review:
+
+| Row | Limit | Worst (where) | Status |
+|---|---|---|---|
+| Dark charge a period, total frame (R1) | 0.03 fC | 0.015 fC real, 0.057 fC with 0.1 mV forced (ff_hot) | not met, pending |
+| Dark charge a period, difference frame (R1) | 0.03 fC | 0.121 fC real (ss_cold), 0.181 fC forced (tt) | not met, pending |
+| Dark conversion codes against the latency (R2) | 0.5 LSB | DARKC | DARKCS |
+| iref pin outside the rails in power-down (R5) | 0 mV | 0 mV (ff_hot) | met |
+| Taps injection a period | 0.03 fC | 0.028 fC (tt) | met |
+| Taps break-before-make gap | positive | 305 ps (ff_hot) | met |
+| Equalize leak, 50 uV across | 0.01 fC | 0.017 fC (ff_hot) | not met, pending |
+| Equalize settling, 100 mV step in 5 ns | 5 % | 5.6 % (ss_cold) | not met, pending |
+| Run-down current, total frame | 190 to 210 nA | 203.4 nA (ff_hot) | met |
+| Run-down ratio against 0.6 | 0.5 % | 0.0001 % (ff_hot) | met |
+| Run-down ratio, 5 mismatch samples | 0.5 % | 1.99 % (tt) | not met, pending |
+| Run-down compliance, 0.45 to 0.85 V | 0.5 % | 0.04 % (ff_hot) | met |
+| Summing-node difference after auto-zero | 50 uV | 0.000015 uV (ss_cold), no mismatch | met |
+| Output difference after auto-zero | 0.5 mV | below 1 nV, no mismatch | met |
+| Output common-mode drift over a frame | 2 mV | 2.82 mV (ss_cold) | not met, pending |
+| Comparator decision at 1 mV, 10 samples | 4 ns | 3.19 ns (ss_cold) | met |
+| Comparator trim step, 10 samples | 1.5 mV | 1.94 mV (ff_hot) | not met, pending |
+| Comparator trim range, 10 samples | at least 25 mV | 26.8 mV (ss_cold) | met |
+| Bias settling after release | 1.3 us | 0.92 us (ss_cold) | met |
+| Bias cell current | 40 uA | 40.98 uA (ff_hot) | not met, pending |
+| Bias cell power-down current, ff_hot | 5 nA | 0.16 nA | met |
+
+One whole conversion (11.5 us of simulated time from power-down) takes about 16
+CPU-minutes at typical on this machine (the lifetime bench's four conversions took 61.9
+CPU-minutes), twice the 8-minute aim; this is on the pending list.
 
 ## Running it
 
@@ -87,7 +144,9 @@ the Icarus cosimulation shim), xschem, Icarus Verilog and the SKY130 PDK under
 `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means every failure
 is on the pending list in `signoff/pending`.
 
-One conversion at typical (3 ns, 20 fC), printing the codes, the centroid and its error:
+One conversion at typical (3 ns, 20 fC), printing the codes, the centroid and its error,
+and the uncalibrated lifetime (the centroid less the 7.5 ns centroid of the instrument
+response):
 
     make conversion
 
