@@ -112,7 +112,7 @@ The project's own rows, from the block budgets and the design review:
 |---|---|---|---|
 | Dark charge a period, total frame (R1) | 0.03 fC | 0.015 fC real, 0.057 fC with 0.1 mV forced (ff_hot) | not met, pending |
 | Dark charge a period, difference frame (R1) | 0.03 fC | 0.121 fC real (ss_cold), 0.181 fC forced (tt) | not met, pending |
-| Dark conversion codes against the latency (R2) | 0.5 LSB | DARKC | DARKCS |
+| Dark conversion codes against the latency, 2 samples at tt (R2) | 0.5 LSB | 1.5 LSB (codes 3 and 3, sample 2, comparator untrimmed) | not met, pending |
 | iref pin outside the rails in power-down (R5) | 0 mV | 0 mV (ff_hot) | met |
 | Taps injection a period | 0.03 fC | 0.028 fC (tt) | met |
 | Taps break-before-make gap | positive | 305 ps (ff_hot) | met |
