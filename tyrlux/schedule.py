@@ -4,10 +4,7 @@ CLOCK_PERIOD_NS = 10.0
 CLOCK_FIRST_EDGE_NS = 5.0
 EDGE_NS = 0.1
 
-RELEASE_NS = 200.0
-WAKE_CYCLES = 180
 START_NS = 2100.0
-START_WIDTH_NS = 20.0
 
 # The start is sampled on the first rising edge after it and taken two edges later.
 ACCEPT_EDGES_AFTER_SAMPLE = 2
@@ -15,7 +12,6 @@ FRAME_CYCLES = (9, 473)
 PERIOD_CYCLES = 5
 PERIODS = 40
 CONVERSION_CYCLES = 930
-STOP_MARGIN_NS = 60.0
 
 # boundary rises in the drain phase, before the next period
 BOUNDARY_RISE_NS = 42.5
@@ -24,10 +20,6 @@ BOUNDARY_RISE_NS = 42.5
 def rising_edge_after(time_ns):
     cycles = int((time_ns - CLOCK_FIRST_EDGE_NS) // CLOCK_PERIOD_NS) + 1
     return CLOCK_FIRST_EDGE_NS + cycles * CLOCK_PERIOD_NS
-
-
-def ready_ns():
-    return rising_edge_after(RELEASE_NS) + (WAKE_CYCLES - 1) * CLOCK_PERIOD_NS
 
 
 def accept_ns():
@@ -41,7 +33,3 @@ def period_starts_ns(frame):
 
 def done_ns():
     return accept_ns() + CONVERSION_CYCLES * CLOCK_PERIOD_NS
-
-
-def stop_ns():
-    return done_ns() + STOP_MARGIN_NS

@@ -11,8 +11,6 @@ import sys
 
 from . import light, schedule
 
-PULSE_SPAN_NS = 50.0
-
 # The light is a behavioural source evaluated at every time point, because
 # each PWL corner would be a simulator breakpoint and a sampled pulse train
 # of 80 pulses sets the pace of a whole-channel run. Each pulse is the
