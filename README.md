@@ -156,7 +156,7 @@ every configuration in `signoff/`:
     make test
 
 A whole `signoff run signoff/tyrlux.toml` took 36 minutes on eight cores (262
-CPU-minutes), most of it in the eleven whole-channel conversions.
+CPU-minutes), most of it in the nine whole-channel conversions.
 
 ## Layout of the repository
 
