@@ -1,5 +1,5 @@
 Tyrlux taps, dark charge per period and break-before-make
-* One lead-in period and a frame of 40 periods. The summing nodes are held by bench
+* One run-in period and a frame of 40 periods. The summing nodes are held by bench
 * sources, and the charge into them is the integral of the holding currents.
 * gmin is lowered because its 1 pA across every junction on pd would pass for
 * 0.03 fC a period of injection.
@@ -62,7 +62,7 @@ save i(vse1) i(vsl1) i(vse2) i(vsl2)
 + v(x1.early_g) v(x1.drain_g) v(x2.early_g) v(x2.late_g) v(x2.drain_g) v(x2.eq_g)
 tran 0.5n 2045n
 
-* charge per period, from 42.5 ns of the lead-in period
+* charge per period, from 42.5 ns of the run-in period
 meas tran qe1 integ i(vse1) from=42.5n to=2042.5n
 meas tran ql1 integ i(vsl1) from=42.5n to=2042.5n
 meas tran qe2 integ i(vse2) from=42.5n to=2042.5n
