@@ -169,6 +169,13 @@ Uncalibrated centroid at tt
    step at tt and 5.6 % at ss_cold, at the price of 0.017 fC of leak at ff_hot
    against the 0.01 fC budget. The loop bandwidth is still open.
 
+   Two experiments at tt point the way, and neither is in the design yet because
+   their other rows were not run. Raising both bias currents from the bias cell by
+   1.6 times (OTA and CMFB together, so the CMFB reference keeps its ratio) gave
+   +1.61 ns at 321 uW. Early and late switches three times wider, with their
+   dummies, gave +1.93 ns. Both are channel runs at tt on copies of the netlists;
+   the OTA gain, loop margins and tap injection were not rerun for them.
+
 Logic image shared between parallel runs
    Three of four conversions run side by side from one Icarus image lost their
    cosimulation ("input counts: 4/0") and ran with the logic absent. Each run now
