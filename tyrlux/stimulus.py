@@ -8,7 +8,6 @@ driven through 50 ohm in the deck), both on the logic's fixed schedule.
 import argparse
 import sys
 
-
 from . import light, schedule
 
 # The light is a behavioural source evaluated at every time point, because
