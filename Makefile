@@ -57,7 +57,12 @@ build/stimulus/light_%.spice: tyrlux/stimulus.py tyrlux/light.py tyrlux/schedule
 	$(PYTHON) -m tyrlux.stimulus --tau $(word 1,$(subst ns_, ,$*)) \
 	  --charge $(subst fc,,$(word 2,$(subst ns_, ,$*))) --output $@
 
-STIMULUS := build/stimulus/light_3ns_20fc.spice build/stimulus/light_3ns_10fc.spice build/stimulus/light_3ns_0fc.spice
+build/stimulus/frontend_3ns_20fc.spice: tyrlux/frontend.py tyrlux/stimulus.py tyrlux/light.py tyrlux/schedule.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) -m tyrlux.frontend --controls $@
+
+STIMULUS := build/stimulus/light_3ns_20fc.spice build/stimulus/light_3ns_10fc.spice build/stimulus/light_3ns_0fc.spice \
+  build/stimulus/frontend_3ns_20fc.spice
 .PHONY: stimulus
 stimulus: $(STIMULUS)
 

@@ -8,13 +8,15 @@ Vss vssa 0 0
 Vpd pd_src 0 pwl(0 {vdd} 2u {vdd} 2.0001u 0)
 Rpd pd_src pwr_dn 50
 
-Xdut pwr_dn ota_pin cmfb_pin vref vocm vdda vssa tyrlux_bias
+Xdut pwr_dn ota_pin cmfb_pin hold_pin vref vocm vdda vssa tyrlux_bias
 
-* stand-ins for the diode-connected PMOS loads of the OTA and the CMFB
+* stand-ins for the diode-connected PMOS loads of the OTA, the CMFB and the common-mode hold
 Vm_ota ota_pin ota_load 0
 Xload_ota ota_load ota_load vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 Vm_cmfb cmfb_pin cmfb_load 0
 Xload_cmfb cmfb_load cmfb_load vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+Vm_hold hold_pin hold_load 0
+Xload_hold hold_load hold_load vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
 * vref takes 25 fC packets every 50 ns from the drain tap (5 uA for 5 ns), vocm a 1 pF plate load
 Ikick vref 0 pulse(0 5u 2.02u 100p 100p 4.8n 50n)

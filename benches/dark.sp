@@ -4,7 +4,8 @@
 .include $ROOT/build/stimulus/light_3ns_0fc.spice
 .param forced=0
 
-xbias pwr_dn ibias_ota ibias_cmfb vref vocm vdda 0 tyrlux_bias
+xbias pwr_dn ibias_ota ibias_cmfb ibias_hold vref vocm vdda 0 tyrlux_bias
+xhold sum_e sum_l az ibias_hold pwr_dn vdda 0 tyrlux_cmhold
 xtaps pd sum_e sum_l_taps vref win eq diff boundary pwr_dn vdda 0 tyrlux_taps
 * bench source: the late summing node seen by the taps, shifted by the forced difference
 vforce sum_l_taps sum_l {forced}

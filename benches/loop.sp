@@ -7,6 +7,7 @@ vocm vocm 0 {vdd/2}
 vref vref 0 0.65
 iota ibias_ota 0 10u
 icm ibias_cmfb 0 5u
+ihold ibias_hold 0 5u
 vpd pwr_dn 0 0
 vaz az 0 0
 
@@ -17,6 +18,7 @@ ven cmfb_en 0 {vdd}
 xota gin_p gin_n out_p out_n cmo ibias_ota pwr_dn vdda vssa tyrlux_ota
 xcmfb out_p out_n vocm ibias_cmfb cmc clk cmfb_en pwr_dn vdda vssa tyrlux_cmfb
 xfb sum_e sum_l gfb_p gfb_n out_p out_n vref vocm az pwr_dn vdda vssa tyrlux_feedback
+xhold sum_e sum_l az ibias_hold pwr_dn vdda vssa tyrlux_cmhold
 
 * photodiode on each summing node through its tap switch
 dpe vssa pde sky130_fd_pr__model__parasitic__diode_ps2nw area=2500 pj=200
@@ -36,6 +38,8 @@ lfp gfb_p vocm 1e9
 lfn gfb_n vocm 1e9
 lse sum_e vref 1e9
 lsl sum_l vref 1e9
+* the hold amplifier at its own auto-zero bias
+lhold xhold.y xhold.s 1e9
 bcm cmdc 0 v = {0.65} + 30*((v(out_p)+v(out_n))/2 - v(vocm))
 lco cmdc cmo 1e9
 lcc cmdc cmc 1e9

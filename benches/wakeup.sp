@@ -3,7 +3,8 @@
 .include $ROOT/netlist/tyrlux_logic_sim.spice
 
 * the front end with bench ammeters on both bias currents
-xbias pwr_dn ibias_ota_source ibias_cmfb_source vref vocm vdda 0 tyrlux_bias
+xbias pwr_dn ibias_ota_source ibias_cmfb_source ibias_hold vref vocm vdda 0 tyrlux_bias
+xhold sum_e sum_l az ibias_hold pwr_dn vdda 0 tyrlux_cmhold
 vsense_ota ibias_ota_source ibias_ota 0
 vsense_cmfb ibias_cmfb_source ibias_cmfb 0
 xtaps pd sum_e sum_l vref win eq diff boundary pwr_dn vdda 0 tyrlux_taps
@@ -37,7 +38,7 @@ cready ready 0 5f
 
 .control
 set num_threads=1
-save vdda ready out_p out_n vref vocm i(vsense_ota) i(vsense_cmfb)
+save vdda ready out_p out_n vref vocm i(vsense_ota) i(vsense_cmfb) xhold.y xhold.s
 tran 0.1n 5u 0 2n
 
 let half = v(vdda)[0]/2
@@ -53,8 +54,12 @@ meas tran cm_final avg common_mode from=4.8u to=5u
 let bias_error_pct = abs(bias_ready/bias_final - 1)*100
 let cm_error_mv = abs(cm_ready - cm_final)*1000
 let bias_ua = abs(bias_final)*1e6
+meas tran hold_y find v(xhold.y) at=$&ready_at
+meas tran hold_s find v(xhold.s) at=$&ready_at
+let hold_error_mv = abs(hold_y - hold_s)*1000
 echo "bias_error_pct = $&bias_error_pct"
 echo "cm_error_mv = $&cm_error_mv"
 echo "bias_ua = $&bias_ua"
+echo "hold_error_mv = $&hold_error_mv"
 .endc
 .end

@@ -8,6 +8,7 @@ E {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=pwr_dn}
 C {opin.sym} -250 -170 0 0 {name=p2 lab=ibias_ota}
 C {opin.sym} -250 -140 0 0 {name=p3 lab=ibias_cmfb}
+C {opin.sym} -250 -125 0 0 {name=p8 lab=ibias_hold}
 C {opin.sym} -250 -110 0 0 {name=p4 lab=vref}
 C {opin.sym} -250 -80 0 0 {name=p5 lab=vocm}
 C {iopin.sym} -250 -50 0 0 {name=p6 lab=vdda}
@@ -265,6 +266,16 @@ C {lab_pin.sym} 300 1070 0 0 {name=l145 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 340 1100 0 1 {name=l146 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 340 1070 0 1 {name=l147 sig_type=std_logic lab=vssa}
 T {2 units, 5 uA} 280 1112 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 580 1070 0 0 {name=Mhold L=1 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 600 1040 0 1 {name=l900 sig_type=std_logic lab=ibias_hold}
+C {lab_pin.sym} 560 1070 0 0 {name=l901 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 600 1100 0 1 {name=l902 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 600 1070 0 1 {name=l903 sig_type=std_logic lab=vssa}
+T {2 units, 5 uA for the common-mode hold} 540 1112 0 0 0.2 0.2 {}
 T {vref: replica and follower} -60 1190 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 1290 0 0 {name=Mrep L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -21,6 +21,9 @@ T {ibias_ota} 75 4 0 1 0.2 0.2 {}
 L 7 80 30 100 30 {}
 B 5 97.5 27.5 102.5 32.5 {name=ibias_cmfb dir=out}
 T {ibias_cmfb} 75 24 0 1 0.2 0.2 {}
+L 7 80 40 100 40 {}
+B 5 97.5 37.5 102.5 42.5 {name=ibias_hold dir=out}
+T {ibias_hold} 75 34 0 1 0.2 0.2 {}
 L 7 80 50 100 50 {}
 B 5 97.5 47.5 102.5 52.5 {name=vref dir=out}
 T {vref} 75 44 0 1 0.2 0.2 {}

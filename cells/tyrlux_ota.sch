@@ -115,7 +115,7 @@ C {devices/lab_pin.sym} 130 500 0 0 {name=l47 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 170 500 0 1 {name=l48 sig_type=std_logic lab=vdda}
 T {weak diode, sets top Vsd} 210 510 0 0 0.15 0.15 {}
 T {input pair} 450 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -300 0 0 {name=MPT L=1.5 W=128 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -300 0 0 {name=MPT L=1.5 W=256 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 520 -270 0 1 {name=l49 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 520 -330 0 1 {name=l50 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l51 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 520 -300 0 1 {name=l52 sig_type=std_logic lab=vdda}
-T {tail, wide for headroom} 560 -290 0 0 0.15 0.15 {}
+T {tail, wide for headroom, doubled for the loop bandwidth} 560 -290 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 -100 0 0 {name=M1 L=1 W=64 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -54,6 +54,18 @@ Ratio under mismatch
    tt, against 0.5 %. The output units need about six times their area in strong
    inversion, or unit rotation. This is open.
 
+Wake-up
+   The references left power-down at the rails, and 1 uA had to charge about 5 pF
+   of L = 20 gates on vbn before the PMOS copy could pull vbp down. The cascode
+   sources also floated and were kicked to nearly 3 V, so neither side gave any
+   current at ready, and ``rundown_wakeup`` read 100 % low at every corner.
+   The internal nodes are now held at the rails in power-down. For the first
+   0.3 to 0.5 us after release, an RC window connects fast L = 1 and L = 2
+   replicas at the unit's current density to vbn, vbp and both cascode gates, and the
+   references then settle from a few millivolts away. The run-down current is now
+   within 2 % by 0.93 us at tt, 1.34 us at ff_hot and 1.79 us at ss_cold, where
+   it reads 1.99 % at ready.
+
 Integrator
 ----------
 
@@ -83,6 +95,54 @@ Logic leakage
    Minimum-length logic in the integrator leaked about 54 nA an inverter at ff_hot,
    370 nA in power-down. The integrator's logic is now at L = 0.5 with minimum
    widths, 26 nA in all.
+
+Common-mode hold
+----------------
+
+These notes come from a short front-end deck of two frames with bench-driven
+controls (schematic, 3 ns, tt unless named), built while the hold cell was drawn up,
+and from the ``frontend``, ``holdloop`` and ``channel`` benches.
+
+Light lost to the common mode
+   With nothing holding the summing-node common mode, the photodiode followed it
+   and supplied part of the light itself. The short deck read 89.5 % of the light in
+   the taps and a front-end centroid of +1.35 ns. A capacitively coupled,
+   auto-zeroed common-source stage (``tyrlux_cmhold``) now holds the common mode
+   during frames and run-down slots.
+
+Auto-zero switch at ss_cold
+   The first s-to-y switch (0.42/0.15) was about 15 kohm at ss_cold. With the
+   sense node behind it, the self-biased stage rang and was still 12 mV from its
+   balance at the end of the 80 ns auto-zero. The switch is now 2/0.15 with a
+   half-size dummy on s.
+
+Photodiode returned to vref
+   The hold cell returns the light's whole charge (0.8 pC at 20 fC a pulse)
+   through vref at every auto-zero. vref dipped by 13 to 28 mV and recovered during
+   the next frame, while the held level stayed where auto-zero left it. With the
+   drain switch still returning the photodiode to vref each period, the difference
+   frame pumped 7.8 fC a period through the photodiode, the share fell to 95 % and
+   the front-end centroid rose to +1.17 ns at ss_cold. Within a frame the
+   photodiode now rests on both summing nodes through the equalize switches for the
+   whole drain cycle, and the drain switch to vref acts only outside frames.
+
+Equalize strength
+   Equalizing for 10 ns instead of 5 ns doubles the leak of any summing-node
+   difference through the equalize pair. The photodiode only has to follow the held
+   level now, so the equalize switches went back to long devices (L = 1.2, about
+   25 kohm each).
+
+Loop gain of the hold
+   A plain common-source stage gave about 31 dB of loop gain. Each period y has to
+   rise by the light's charge over 2 Cp, so the held level sagged by about 0.1 mV a
+   period, and the share at 10 fC and ss_cold was 98.8 %. A cascode on the
+   amplifier and a longer load give 50 dB, and the share is now above 99 % at every
+   corner.
+
+Differential loop with the hold capacitors
+   Cs and Cp add about 1.2 pF to each summing node and halved the unity-gain
+   frequency of the integrating loop in the ``loop`` bench (39 to 19 MHz with the
+   bench's 10 uA bias). The OTA tail is twice as wide, which gives 21 to 23 MHz.
 
 Comparator and bias
 -------------------

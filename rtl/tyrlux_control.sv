@@ -150,9 +150,10 @@ module tyrlux_control (
             eq_phase <= in_frame_next && phase == 3'(PERIOD_CYCLES - 2) && !frame_start_next;
         end
 
-    // Equalize takes the second half of the drain cycle. eq_phase only
-    // changes while clk is high, so the gating cannot make a runt pulse.
-    assign eq = eq_phase & ~clk;
+    // Within a frame the drain cycle parks the photodiode on both summing
+    // nodes through the equalize switches, at the held common mode, instead
+    // of on vref. The drain switch to vref acts only outside frames.
+    assign eq = eq_phase;
 
     // auto-zero and frame select
     always_ff @(posedge clk or posedge reset)

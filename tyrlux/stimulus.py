@@ -41,13 +41,21 @@ bcurrent out ground i=v(gate)*light_charge/(light_tau_ns*1e-9)*(u(v(w))*0.5*v(t)
 """
 
 
-def boundary(vdd):
-    """(time_ns, volts) of the boundary input: high from the drain phase until k + 0.5 ns."""
+def boundary(vdd, frame_starts=None):
+    """(time_ns, volts) of the boundary input: high from the drain phase until k + 0.5 ns.
+
+    frame_starts holds the first period of each frame, by default the
+    conversion's schedule.
+    """
+    if frame_starts is None:
+        frame_starts = [schedule.period_starts_ns(frame)[0] for frame in (0, 1)]
     edge = schedule.EDGE_NS
+    period_ns = schedule.PERIOD_CYCLES * schedule.CLOCK_PERIOD_NS
     times = [0.0]
     volts = [vdd]
-    for frame in (0, 1):
-        for k, start in enumerate(schedule.period_starts_ns(frame)):
+    for first in frame_starts:
+        for k in range(schedule.PERIODS):
+            start = first + k * period_ns
             fall = start + k + 0.5
             rise = start + schedule.BOUNDARY_RISE_NS
             times += [fall - edge / 2, fall + edge / 2, rise - edge / 2, rise + edge / 2]
@@ -55,27 +63,41 @@ def boundary(vdd):
     return times, volts
 
 
-def write(stream, tau_ns, charge_fc, vdd_param="vdd"):
-    """The stimulus subcircuit for one lifetime and charge a pulse."""
-    edge_times, edge_volts = boundary(1.0)
-    stream.write(f"* photocurrent {tau_ns:g} ns, {charge_fc:g} fC a pulse, and boundary edges\n")
-    stream.write("* written by tyrlux.stimulus\n")
+def pwl(name, node, ground, times_ns, levels, vdd_param="vdd"):
+    """A PWL voltage source of levels scaled by the supply, six corners a line."""
+    pairs = [f"{t:.4f}n {{{vdd_param}*{v:g}}}" for t, v in zip(times_ns, levels)]
+    lines = "\n".join("+ " + " ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6))
+    return f"{name} {node} {ground} pwl(\n{lines})\n"
+
+
+def write_light(stream, tau_ns, charge_fc):
+    """Parameters and subcircuits of the light; frames are placed by the caller."""
     stream.write(f".param light_tau_ns={tau_ns:.9g} light_sigma_ns={light.SIGMA_NS:.9g} "
                  f"light_mu_ns={light.PEAK_NS:.9g} light_charge={charge_fc:.9g}f\n")
     period_ns = schedule.PERIOD_CYCLES * schedule.CLOCK_PERIOD_NS
     stream.write(f".param light_period={period_ns:g}n light_period_ns={period_ns:g} "
                  f"light_periods={schedule.PERIODS}\n")
     stream.write(LIGHT_FRAME)
+
+
+def light_frames(charge_fc, frame_starts):
+    """Instance lines of the light frames, or a null source in the dark."""
+    if charge_fc <= 0:
+        return "ilight pd ground 0\n"
+    return "".join(f"xframe{frame} pd ground light_frame start={start:g}n\n"
+                   for frame, start in enumerate(frame_starts))
+
+
+def write(stream, tau_ns, charge_fc, vdd_param="vdd"):
+    """The stimulus subcircuit for one lifetime and charge a pulse."""
+    frame_starts = [schedule.period_starts_ns(frame)[0] for frame in (0, 1)]
+    edge_times, edge_volts = boundary(1.0, frame_starts)
+    stream.write(f"* photocurrent {tau_ns:g} ns, {charge_fc:g} fC a pulse, and boundary edges\n")
+    stream.write("* written by tyrlux.stimulus\n")
+    write_light(stream, tau_ns, charge_fc)
     stream.write(".subckt stimulus pd ground boundary_source\n")
-    if charge_fc > 0:
-        for frame in (0, 1):
-            start = schedule.period_starts_ns(frame)[0]
-            stream.write(f"xframe{frame} pd ground light_frame start={start:g}n\n")
-    else:
-        stream.write("ilight pd ground 0\n")
-    stream.write("vboundary boundary_source ground pwl(\n")
-    pairs = [f"{t:.4f}n {{{vdd_param}*{v:g}}}" for t, v in zip(edge_times, edge_volts)]
-    stream.write("\n".join("+ " + " ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)) + ")\n")
+    stream.write(light_frames(charge_fc, frame_starts))
+    stream.write(pwl("vboundary", "boundary_source", "ground", edge_times, edge_volts, vdd_param))
     stream.write(".ends stimulus\n")
 
 
