@@ -61,8 +61,7 @@ build/stimulus/frontend_3ns_20fc.spice: tyrlux/frontend.py tyrlux/stimulus.py ty
 	@mkdir -p $(dir $@)
 	$(PYTHON) -m tyrlux.frontend --controls $@
 
-STIMULUS := build/stimulus/light_3ns_20fc.spice build/stimulus/light_3ns_10fc.spice build/stimulus/light_3ns_0fc.spice \
-  build/stimulus/frontend_3ns_20fc.spice
+STIMULUS := build/stimulus/light_3ns_20fc.spice build/stimulus/frontend_3ns_20fc.spice
 .PHONY: stimulus
 stimulus: $(STIMULUS)
 

@@ -45,8 +45,11 @@ rtrim_n0 trim_source trim_n0 50
 cready ready 0 5f
 cdone done 0 5f
 
-* KLU and the analog truncation tolerance: XSPICE would cut trtol to 1
-.option klu xtrtol=7
+* KLU, and the truncation tolerance for the analog devices, which XSPICE would
+* cut to 1. At 10 the light integrates closer to a tight reference run than at
+* the analog default of 7, with fewer rejected steps. vntol only loosens nodes
+* near ground, because reltol sets the tolerance of the front-end nodes.
+.option klu xtrtol=10 vntol=1e-4
 
 .control
 set num_threads=1

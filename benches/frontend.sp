@@ -44,7 +44,7 @@ riref iref_source iref 50
 
 * KLU and the analog truncation tolerance; gmin low so the junctions on the
 * photodiode do not read as charge
-.option klu xtrtol=7 gmin=1e-15
+.option klu xtrtol=10 vntol=1e-4 gmin=1e-15
 
 .control
 set num_threads=1

@@ -12,7 +12,7 @@ vvref vref 0 0.65
 * controls through 50 ohm, 100 ps edges
 vwin win_s 0 pulse(0 {vdd} 49.95n 100p 100p 39.9n 50n 40)
 rwin win_s win 50
-veq eq_s 0 pulse(0 {vdd} 44.95n 100p 100p 4.9n 50n 41)
+veq eq_s 0 pulse(0 {vdd} 39.95n 100p 100p 9.9n 50n 41)
 req eq_s eq 50
 * boundary, high from 40 ns of the previous period until k + 0.5 ns
 vboundary boundary_s 0 pwl(
@@ -59,14 +59,14 @@ dpd2 0 pd2 sky130_fd_pr__model__parasitic__diode_ps2nw area=2500 pj=200
 .control
 set num_threads=1
 save i(vse1) i(vsl1) i(vse2) i(vsl2)
-+ v(x1.early_g) v(x1.drain_g) v(x2.early_g) v(x2.late_g) v(x2.drain_g) v(x2.eq_g)
-tran 0.5n 2045n
++ v(x1.early_g) v(x1.eq_g) v(x2.early_g) v(x2.late_g) v(x2.drain_g) v(x2.eq_g)
+tran 0.5n 2060n
 
-* charge per period, from 42.5 ns of the run-in period
-meas tran qe1 integ i(vse1) from=42.5n to=2042.5n
-meas tran ql1 integ i(vsl1) from=42.5n to=2042.5n
-meas tran qe2 integ i(vse2) from=42.5n to=2042.5n
-meas tran ql2 integ i(vsl2) from=42.5n to=2042.5n
+* charge per period, from the middle of the run-in equalize phase
+meas tran qe1 integ i(vse1) from=45n to=2045n
+meas tran ql1 integ i(vsl1) from=45n to=2045n
+meas tran qe2 integ i(vse2) from=45n to=2045n
+meas tran ql2 integ i(vsl2) from=45n to=2045n
 let total = abs(qe1 - ql1) / 40 * 1e15
 let difference = abs(qe2 - ql2) / 40 * 1e15
 let worst = max(total, difference)
@@ -79,22 +79,25 @@ echo "common_fc = $&common"
 * gaps between switches in period 20, on-threshold 0.3 V above vref
 let vth = 0.95
 meas tran t_e1_off when v(x1.early_g)=vth fall=1 td=1085n
-meas tran t_d1_on when v(x1.drain_g)=vth rise=1 td=1085n
+meas tran t_q1_on when v(x1.eq_g)=vth rise=1 td=1085n
 meas tran t_l2_off when v(x2.late_g)=vth fall=1 td=1085n
-meas tran t_d2_on when v(x2.drain_g)=vth rise=1 td=1085n
-meas tran t_d2_off when v(x2.drain_g)=vth fall=1 td=1092n
-meas tran t_q2_on when v(x2.eq_g)=vth rise=1 td=1092n
-meas tran t_q2_off when v(x2.eq_g)=vth fall=1 td=1097n
-meas tran t_e2_on when v(x2.early_g)=vth rise=1 td=1097n
+meas tran t_q2_on when v(x2.eq_g)=vth rise=1 td=1085n
+meas tran t_q2_off when v(x2.eq_g)=vth fall=1 td=1095n
+meas tran t_e2_on when v(x2.early_g)=vth rise=1 td=1095n
 meas tran t_e2_off when v(x2.early_g)=vth fall=1 td=1065n
 meas tran t_l2_on when v(x2.late_g)=vth rise=1 td=1065n
-let gap_total = (t_d1_on - t_e1_off) * 1e12
-let gap_late = (t_d2_on - t_l2_off) * 1e12
-let gap_eq = (t_q2_on - t_d2_off) * 1e12
-let gap_drain = min(gap_total, min(gap_late, gap_eq))
+meas tran t_d_off when v(x2.drain_g)=vth fall=1 td=30n
+meas tran t_q_first when v(x2.eq_g)=vth rise=1 td=30n
+meas tran t_q_last when v(x2.eq_g)=vth fall=1 td=2045n
+meas tran t_d_on when v(x2.drain_g)=vth rise=1 td=2045n
+let gap_total = (t_q1_on - t_e1_off) * 1e12
+let gap_late = (t_q2_on - t_l2_off) * 1e12
 let gap_entry = (t_e2_on - t_q2_off) * 1e12
 let gap_boundary = (t_l2_on - t_e2_off) * 1e12
-echo "bbm_gap_ps = $&gap_drain"
+let gap_drain = min((t_q_first - t_d_off) * 1e12, (t_d_on - t_q_last) * 1e12)
+let gap_least = min(min(gap_total, gap_late), min(gap_entry, min(gap_boundary, gap_drain)))
+echo "bbm_gap_ps = $&gap_least"
+echo "bbm_drain_ps = $&gap_drain"
 echo "bbm_entry_ps = $&gap_entry"
 echo "bbm_boundary_ps = $&gap_boundary"
 .endc

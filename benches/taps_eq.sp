@@ -1,6 +1,6 @@
-Tyrlux taps, equalize leak and settling, power-down current
+Tyrlux taps, equalize leak and power-down current
 * Three periods of a difference frame. The leak is the extra charge into sum_e over
-* the equalize phase with 50 uV on sum_l, against an instance without it.
+* the 10 ns equalize phase with 50 uV on sum_l, against an instance without it.
 .option gmin=1e-15 reltol=1e-4 abstol=1e-13 chgtol=1e-17
 
 * supplies and references
@@ -10,7 +10,7 @@ vvref vref 0 0.65
 * controls through 50 ohm, 100 ps edges
 vwin win_s 0 pulse(0 {vdd} 49.95n 100p 100p 39.9n 50n 40)
 rwin win_s win 50
-veq eq_s 0 pulse(0 {vdd} 44.95n 100p 100p 4.9n 50n 41)
+veq eq_s 0 pulse(0 {vdd} 39.95n 100p 100p 9.9n 50n 41)
 req eq_s eq 50
 * boundary, high from 40 ns of the previous period until k + 0.5 ns
 vboundary boundary_s 0 pwl(
@@ -57,12 +57,6 @@ vsl3 sl3 0 0.65005
 x3 pd3 se3 sl3 vref win eq diff1 boundary pwr_dn vdda 0 tyrlux_taps
 dpd3 0 pd3 sky130_fd_pr__model__parasitic__diode_ps2nw area=2500 pj=200
 
-* summing nodes 100 mV below vref
-vse4 se4 0 0.55
-vsl4 sl4 0 0.55
-x4 pd4 se4 sl4 vref win eq diff1 boundary pwr_dn vdda 0 tyrlux_taps
-dpd4 0 pd4 sky130_fd_pr__model__parasitic__diode_ps2nw area=2500 pj=200
-
 * powered down with the controls running
 vse5 se5 0 0.65
 vsl5 sl5 0 0.65
@@ -71,22 +65,14 @@ dpd5 0 pd5 sky130_fd_pr__model__parasitic__diode_ps2nw area=2500 pj=200
 
 .control
 set num_threads=1
-save i(vse2) i(vse3) i(vvdd5) v(pd2) v(pd4) v(x4.eq_g)
+save i(vse2) i(vse3) i(vvdd5)
 tran 0.5n 200n
 
 * equalize leak, period 2
-meas tran qe2w integ i(vse2) from=145n to=150n
-meas tran qe3w integ i(vse3) from=145n to=150n
+meas tran qe2w integ i(vse2) from=140n to=150n
+meas tran qe3w integ i(vse3) from=140n to=150n
 let leak = abs(qe3w - qe2w) * 1e15
 echo "eq_leak_fc = $&leak"
-
-* equalize settling, period 2, less the pd offset of the reference instance
-meas tran tq4 when v(x4.eq_g)=0.9 fall=3
-meas tran vstart find v(pd4) at=144.9n
-meas tran vend find v(pd4) at=tq4
-meas tran vquiet find v(pd2) at=tq4
-let residual = abs((vend - 0.55) - (vquiet - 0.65)) / abs(vstart - 0.55) * 100
-echo "eq_residual_pct = $&residual"
 
 * power-down supply current over two periods
 meas tran ipd avg i(vvdd5) from=92.5n to=192.5n

@@ -46,7 +46,7 @@ feedback network. The logic holds az from power-down release until the first fra
 the cell is settled at ready. The switch is driven through two gates only, so it opens
 before the summing-node switches of the feedback network, which sit behind a longer
 chain. It is 2/0.15, strong enough to damp the self-biased stage within the 80 ns of
-auto-zero at ss_cold.
+auto-zero at ss_cold, with a half-size dummy on s.
 
 y must rise by the light's whole charge over 2 Cp in a frame, 0.4 V at 20 fC a pulse and
 0.5 V at the overflow count (about 1 pC), from the gate voltage of M1 near 0.7 V. The
@@ -68,13 +68,22 @@ level. The logic drives eq for the whole drain cycle, and the drain switch to vr
 only outside frames (auto-zero, run-down slots and idle). Light that arrives between
 windows goes to both summing nodes as common mode, which the hold cell absorbs.
 
+The equalize switches now only keep the photodiode at the held level, so they are long
+(L = 2.5, over 25 kohm each) to keep the leak of any summing-node difference over the
+10 ns small. Their channel charge is large, so both ends of the pair have dummies: one
+whole-switch dummy on the photodiode and a half-switch dummy on each summing node. The
+summing-node dummies matter because a common-mode kick from the pair is corrected by the
+hold cell while the photodiode already sits on one tap, and the photodiode's share of
+that correction would land in one tap only.
+
 Integrator loop
 ---------------
 
 The hold cell adds Cs and Cp (1.2 pF) to each summing node, which lowers the feedback
-factor of the differential loop. The OTA tail is 1.5 times wider (W = 192 um) to keep the
-loop near its former speed. The hold cell and the wider tail add about 65 uA and 9 uA at
-tt.
+factor of the differential loop. The OTA tail is twice as wide (W = 256 um). The unity-gain
+frequency of the differential loop in the ``loop`` bench went from 39 MHz to 19 MHz with
+the hold capacitors and back to 23 MHz with the wider tail, at the bench's bias. The hold
+cell and the wider tail add about 70 uA and 18 uA at tt.
 
 Expected effect
 ---------------

@@ -201,6 +201,25 @@ Conversion time
    instead of 0.25 ns, and the trim and reference copies above removed 120
    transistors. The comparator now also stops with the count.
 
+   At the typical corner a conversion then took 251,000 Newton iterations over
+   59,000 time points, 7,200 of them rejected. About 24 of the 45 time points of a
+   clock cycle sit at the two clock edges, where every corner of a 100 ps ramp
+   restarts the step at a few picoseconds. The rest are set by the truncation error
+   of the switching cells, and about 70 % of the CPU time goes into loading the
+   transistors. Neither the light sources nor the cosimulation adds iterations.
+
+   A reference run at ``reltol=1e-4`` and trtol 1 (269,000 time points) read codes
+   192 and 119, against 193 and 119 at trtol 7, because trtol 7 integrated about
+   0.07 fC a period too much. The deck now runs at trtol 10 and ``vntol=1e-4``,
+   which reads 192 and 119 with the reference's centroid, integrates the total
+   frame within 0.01 % of it, and needs 15 % fewer iterations. Higher values are
+   not safe, because trtol 12 read 190 and 118 and trtol 14 read 192 and 118.
+   Device bypass saved a quarter of the time but read 210 and 124, because the
+   run-down mirrors drift below its thresholds. The square clock of XSPICE, a gear
+   method and a behavioural clock without breakpoints were slower or less accurate.
+   The agreement at trtol 10 is shown at tt, 3 ns and 20 fC only, on the channel
+   before the common-mode hold was added.
+
 Light as a sampled waveform
    A PWL photocurrent sampled every 0.5 ns made each of its 8,000 corners a
    breakpoint, and every breakpoint cost about four time points of the whole macro

@@ -3,8 +3,12 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They
 worked concrete cases through it by hand and reported only faults they could show.
-A second reading of the plan added R8. The table keeps each fault, how bad it was,
-what changed, and the test or run that covers it now.
+A second reading of the plan added R8, and a review of the first landed channel (its
+netlists, benches and extra runs) added R9 to R14. The change that followed from R10,
+the summing-node common-mode hold, was reviewed twice before it was built, each time
+by a reviewer who got only the specification and the written change
+(``doc/common_mode_hold.rst``); their findings are H1 to H9. The table keeps each
+fault, how bad it was, what changed, and the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -88,8 +92,117 @@ what changed, and the test or run that covers it now.
      - major
      - Stronger equalize switches (L = 0.3, about 6 kohm at tt), and a 10 fC
        conversion on transistors beside the 20 fC ones.
-     - Row ``taps_equalize_settling`` (0.3 % left at tt, 5.6 % at ss_cold against
-       5 %) and the stretch row ``lifetime_transistors_10fc``. The case held: with
-       the calibration from 20 fC the 10 fC conversion at 3 ns reads 656 ps off, so
-       charge that does not scale with the light is still there. It stays open on
-       the pending list.
+     - The stretch row ``lifetime_transistors_10fc``. The case held in the first
+       channel: with the calibration from 20 fC the 10 fC conversion at 3 ns read
+       656 ps off. Most of that was R9. Since the common-mode hold (R10), the
+       photodiode no longer moves between vref and the summing nodes within a frame,
+       so the equalize settling row of the first channel was removed.
+   * - R9
+     - The run-down reference woke up 4.5 us after power-down release, so the first
+       total-frame slot had no PMOS current for 28 cycles at tt and code_total read 16
+       to 24 counts high.
+     - blocker
+     - Every internal node of the run-down has a power-down level, and a start-up
+       window connects fast replicas to the reference nodes for the first 0.3 to
+       0.5 us after release.
+     - Row ``wakeup_rundown`` (bench ``rundown_wakeup``, every corner): 0.04 % at tt,
+       1.99 % at ss_cold against 2 %.
+   * - R10
+     - Nothing held the summing-node common mode during a window, so the photodiode
+       supplied part of the light itself: 88 % in the taps at tt, 80 % at ss_cold,
+       and the uncalibrated centroid moved by 1.8 ns between those corners.
+     - blocker
+     - The common-mode hold cell ``tyrlux_cmhold`` (H1 to H9 below), and the
+       photodiode parked on both summing nodes between windows.
+     - Rows ``frontend_light_share``, ``frontend_centroid``, ``hold_phase_margin``,
+       ``wakeup_hold`` and ``channel_centroid`` at every corner.
+   * - R11
+     - The ota, loop and integrator benches bias the OTA from ideal sources at 10 and
+       5 uA at every corner, while the bias cell gives other currents there.
+     - major
+     - Not fixed yet. The new ``holdloop`` and ``frontend`` benches use the bias cell.
+     - Open, on the pending list.
+   * - R12
+     - The comparator is characterised 0.2 V above the integrator's crossing level.
+     - major
+     - Not fixed yet.
+     - Open, on the pending list.
+   * - R13
+     - The auto-zero rows cannot fail without mismatch.
+     - major
+     - Not fixed yet.
+     - Open, on the pending list.
+   * - R14
+     - The boundary reaches the tap switches 0.64 to 1.25 ns late through six gates,
+       which moves the centroid by -0.69 ns at tt and -1.27 ns at ss_cold.
+     - major
+     - Not fixed yet. The ``taps`` bench reports the break-before-make gaps, and the
+       front end's other delays now roughly offset it.
+     - Open, on the pending list.
+   * - H1
+     - The hold cell returns the frame's whole common-mode charge (about 1 pC at the
+       overflow count) through vref at the start of auto-zero, so the held level and
+       vref can differ by millivolts during the next frame.
+     - major
+     - Within a frame the photodiode is no longer returned to vref, so the held level
+       only has to be steady, not equal to vref. The auto-zero switch of the cell is
+       2/0.15 so the cell itself settles in 80 ns.
+     - ``frontend`` (run-down and second auto-zero inside the bench, every corner).
+   * - H2
+     - The held level differs from vref by the charge of the cell's auto-zero switch.
+     - major
+     - The cell's switch opens two gates after az, before the summing-node switches,
+       and has a half-size dummy. With the photodiode parked on the summing nodes the
+       offset from vref no longer reaches the taps.
+     - ``frontend`` dark frames.
+   * - H3
+     - The cell is undefined at wake-up unless auto-zero is held from release.
+     - major
+     - The logic holds az from release until the first frame, and in power-down s and
+       y are pulled to vssa.
+     - Row ``wakeup_hold`` (0.04 mV at ss_cold).
+   * - H4
+     - The power of the cell and of a faster OTA was not worked out.
+     - minor
+     - The cell takes 65 uA and the OTA tail doubled.
+     - Row ``active_power`` (whole-channel conversion at tt).
+   * - H5
+     - With the drain switch used only outside frames, light and dark current between
+       windows reach the integrator, and the specification's drain tap no longer holds
+       the photodiode between windows.
+     - blocker (as reported)
+     - Kept, with the reason. That light enters both summing nodes equally and the
+       hold cell absorbs it, so it adds no difference charge beyond the mismatch of the
+       two equalize switches (about 0.0003 fC a period by the reviewer's own figure).
+       Between windows the drain phase now parks the photodiode at the held common
+       mode through the equalize pair, as the review of the first landing asked
+       ("return the photodiode to that level rather than to vref"), and the drain
+       switch to vref holds it outside frames.
+     - ``frontend`` share and dark frames.
+   * - H6
+     - The equalize switches' own charge at turn-off leaves the photodiode a few
+       millivolts off the held level, which the early tap pays back every period.
+     - blocker (as reported)
+     - The pair already has a dummy of one whole switch on the photodiode, and the
+       early and late dummies were resized (L = 0.18) until the dark charge with the
+       summing nodes held met 0.03 fC a period at every corner.
+     - Rows ``taps_injection`` and ``dark_charge_*``.
+   * - H7
+     - Equalizing for 10 ns doubles the leak of the auto-zero residual between the
+       summing nodes.
+     - major
+     - The equalize switches are now long (L = 2.5, over 25 kohm each), since they only
+       have to keep the photodiode at the held level.
+     - Row ``taps_equalize_leak`` (50 uV across for 10 ns) and the forced 0.1 mV dark
+       frames in ``frontend``.
+   * - H8
+     - Frame entry: the photodiode comes from vref on the drain switch when the first
+       window opens, one step of the held level's offset.
+     - minor
+     - Accepted. It happens once a frame, in both frames alike.
+     - ``frontend`` dark frames.
+   * - H9
+     - The differential loop is slower with the hold capacitors on the summing nodes.
+     - minor
+     - The OTA tail is twice as wide.
+     - Row ``loop_phase_margin`` and ``dm_unity_mhz`` in ``loop``.

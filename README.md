@@ -10,9 +10,9 @@ which must stay within 300 ps of the truth from 1 to 5 ns.
 
 Each frame has 40 excitation periods of 50 ns (five cycles of the 100 MHz clock). In
 period k the photocurrent goes to the early tap from 0 ns to a boundary at k + 0.5 ns and
-to the late tap from there to 40 ns. The drain tap holds the photodiode at vref from 40 to
-45 ns, and a pair of weak equalize switches joins it to both summing nodes from 45 to
-50 ns. Summed over the difference frame, early minus late charge is 40 Q (20 ns - tc) / 20 ns
+to the late tap from there to 40 ns. From 40 to 50 ns the drain phase parks the
+photodiode on both summing nodes through a pair of weak equalize switches, at their held
+common mode, and outside frames the drain switch holds it at vref. Summed over the difference frame, early minus late charge is 40 Q (20 ns - tc) / 20 ns
 for a pulse of charge Q and centroid tc, whatever the pulse shape. The total frame sends
 the whole window to the early tap and gives 40 Q.
 
@@ -27,13 +27,25 @@ where 1.5 is the counting latency: the count rounds the crossing up and stops on
 after the first decision past zero. The lifetime is a * ratio + b, with a and b from
 conversions at 1 and 5 ns.
 
-The photodiode capacitance is what limits the scheme, so three measures keep the
-photodiode and the integrator still. The weak equalize switches hand the photodiode from
-vref to both summing nodes at once, so the charge it carries is common mode. Auto-zero
-capacitors of 3 pF between the summing nodes and the OTA store the offset while the
-outputs of the integrating capacitors sit at vocm, so every frame starts from zero with
-both summing nodes at one potential. No clocked element touches the integrator during a
-frame: the CMFB refreshes and the comparator fires only outside frames.
+The photodiode capacitance is what limits the scheme, so four measures keep the
+photodiode and the integrator still.
+
+* A held input common mode. The photocurrent leaves one summing node at a time, so half
+  of it is common mode, which the differential loop does not see. The common-mode hold
+  cell senses the two summing nodes through two small capacitors, and an auto-zeroed
+  cascode common-source stage pushes equal charge back into both through two 1 pF
+  capacitors. No DC path joins it to the summing nodes, so it adds no standing current
+  and no conductance between them. Without it the photodiode followed the common mode
+  and supplied 10 to 20 % of the light from its own capacitance
+  (``doc/common_mode_hold.rst``).
+* The photodiode parked at that level. Between windows the equalize pair keeps the
+  photodiode at the summing nodes' own level, so it starts every window where the nodes
+  are, and whatever it carries between them is common mode.
+* Auto-zeroed summing nodes. Auto-zero capacitors of 3 pF between the summing nodes and
+  the OTA store the offset while the outputs of the integrating capacitors sit at vocm,
+  so every frame starts from zero with both summing nodes at one potential.
+* A quiet frame. No clocked element touches the integrator during a frame. The CMFB
+  refreshes and the comparator fires only outside frames.
 
 ```
               boundary                                     iref
@@ -45,7 +57,8 @@ frame: the CMFB refreshes and the comparator fires only outside frames.
                                           az win eq diff rd_en rd_diff cmfb_en cmp_en  excite ready busy done codes
                                           |
                                  [ run-down source ] --> sum_e (PMOS, sourcing), sum_l (NMOS, sinking)
- [ beta-multiplier bias, start-up, power-down ] --> OTA, CMFB, vref, vocm
+ [ beta-multiplier bias, start-up, power-down ] --> OTA, CMFB, common-mode hold, vref, vocm
+ [ common-mode hold ] <==> sum_e/sum_l (capacitive sense and push, auto-zeroed with az)
 ```
 
 A conversion is auto-zero (9 cycles from the accepted start), the total frame (200
