@@ -9,6 +9,7 @@ vocm vocm 0 {vdd/2}
 vref vref 0 0.65
 iota ibias_ota 0 pwl(0 0 200n 0 250n 10u)
 icm ibias_cmfb 0 pwl(0 0 200n 0 250n 5u)
+ihold ibias_hold 0 pwl(0 0 200n 0 250n 5u)
 
 * control: release at 200 ns, az and refresh to 1.2 us, frame of 2 us, refresh again from 3.25 us
 vclk clk_s 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
@@ -21,16 +22,17 @@ ven en_s 0 pwl(0 {vdd} 1.19u {vdd} 1.1901u 0 3.25u 0 3.2501u {vdd})
 ren en_s cmfb_en 50
 
 xint sum_e sum_l out_p out_n vref vocm ibias_ota ibias_cmfb az clk cmfb_en pwr_dn vdda vssa tyrlux_integrator
+xhold sum_e sum_l az ibias_hold pwr_dn vdda vssa tyrlux_cmhold
 
 * photodiode with bench switches standing in for the taps: early window 0-40 ns,
-* drain to vref 40-45 ns and outside the frame, equalize to both summing nodes 45-50 ns
+* equalize to both summing nodes 40-50 ns, drain to vref outside the frame
 .model swtap sw vt=0.5 vh=0.05 ron=3k roff=1e12
-.model sweq sw vt=0.5 vh=0.05 ron=12k roff=1e12
+.model sweq sw vt=0.5 vh=0.05 ron=25k roff=1e12
 dpd vssa pd sky130_fd_pr__model__parasitic__diode_ps2nw area=2500 pj=200
 vea1 ea1 0 pulse(0 1 1.25u 10p 10p 40n 50n)
 vea2 early ea1 pulse(0 -1 3.25u 10p 10p 40n 50n)
-veq1 eq1 0 pulse(0 1 1.245u 10p 10p 4.98n 50n)
-veq2 equal eq1 pulse(0 -1 3.295u 10p 10p 4.98n 50n)
+veq1 eq1 0 pulse(0 1 1.24u 10p 10p 9.98n 50n)
+veq2 equal eq1 pulse(0 -1 3.29u 10p 10p 9.98n 50n)
 bdrain drain 0 v = 1 - v(early) - v(equal)
 searly pd sum_e early 0 swtap
 sdrain pd vref drain 0 swtap

@@ -306,7 +306,7 @@ C {devices/lab_pin.sym} 870 -120 0 1 {name=l141 sig_type=std_logic lab=vrd}
 C {devices/lab_pin.sym} 870 -180 0 1 {name=l142 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 830 -150 0 0 {name=l143 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 870 -150 0 1 {name=l144 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 850 100 0 0 {name=MR3 L=1 W=4.45 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 850 100 0 0 {name=MR3 L=1 W=2.72 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -314,7 +314,7 @@ C {devices/lab_pin.sym} 870 70 0 1 {name=l145 sig_type=std_logic lab=vrd}
 C {devices/lab_pin.sym} 870 130 0 1 {name=l146 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 830 100 0 0 {name=l147 sig_type=std_logic lab=vrd}
 C {devices/lab_pin.sym} 870 100 0 1 {name=l148 sig_type=std_logic lab=vssa}
-T {OTA sink replica, width trimmed for its lower Vds} 910 110 0 0 0.15 0.15 {}
+T {OTA sink replica at 45 uA, width trimmed for its lower Vds} 910 110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 -350 0 0 {name=MU1 L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

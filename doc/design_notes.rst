@@ -248,12 +248,19 @@ Uncalibrated centroid at tt
    step at tt and 5.6 % at ss_cold, at the price of 0.017 fC of leak at ff_hot
    against the 0.01 fC budget. The loop bandwidth is still open.
 
-   Two experiments at tt point the way, and neither is in the design yet because
-   their other rows were not run. Raising both bias currents from the bias cell by
-   1.6 times (OTA and CMFB together, so the CMFB reference keeps its ratio) gave
-   +1.61 ns at 321 uW. Early and late switches three times wider, with their
-   dummies, gave +1.93 ns. Both are channel runs at tt on copies of the netlists;
-   the OTA gain, loop margins and tap injection were not rerun for them.
+   Two experiments at tt pointed the way but were not taken into the design.
+   Raising both bias currents from the bias cell by 1.6 times (OTA and CMFB
+   together, so the CMFB reference keeps its ratio) gave +1.61 ns at 321 uW. Early
+   and late switches three times wider, with their dummies, gave +1.93 ns. Both were
+   channel runs at tt on copies of the netlists.
+
+   The causes turned out to be elsewhere. The run-down reference was still waking up
+   in the first slot (see Run-down, Wake-up), which alone read code_total about 16
+   counts high, and the photodiode followed the summing-node common mode (see
+   Common-mode hold). With both fixed, the ``channel`` bench reads +0.66 ns at tt,
+   +0.60 ns at ss_cold and +0.61 ns at ff_hot. What is left is mostly a delay of the
+   light by the integrating loop and the tap switch resistance, partly offset by the
+   late boundary path.
 
 Logic image shared between parallel runs
    Three of four conversions run side by side from one Icarus image lost their

@@ -60,16 +60,22 @@ def write_deck(folder, tau_ns, charge_fc, header, netlist):
     return deck
 
 
-def run_one(deck):
+def run_ngspice(deck, timeout_s=TIMEOUT_S):
+    """One batch ngspice run of a deck in its own folder, its output in run.log there."""
     folder = deck.parent
     with open(folder / "run.log", "w") as log:
         try:
             process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                     stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+                                     stderr=subprocess.STDOUT, timeout=timeout_s)
         except subprocess.TimeoutExpired:
-            raise ConversionError(f"ngspice ran past {TIMEOUT_S} s in {folder}") from None
+            raise ConversionError(f"ngspice ran past {timeout_s} s in {folder}") from None
     if process.returncode != 0:
         raise ConversionError(f"ngspice exited with {process.returncode} in {folder}")
+
+
+def run_one(deck):
+    folder = deck.parent
+    run_ngspice(deck)
     result = waveform.read_codes(folder / "codes.txt", schedule.done_ns())
     if not result["done"]:
         raise ConversionError(f"done is low at the end of the run in {folder}")

@@ -13,13 +13,12 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import light, schedule, stimulus, waveform
+from . import conversion, light, schedule, stimulus, waveform
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "frontend.sp"
@@ -128,16 +127,8 @@ def write_deck(folder, tau_ns, charge_fc, forced_v, header, netlist):
 
 
 def run_one(deck):
-    folder = deck.parent
-    with open(folder / "run.log", "w") as log:
-        try:
-            process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                     stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"ngspice ran past {TIMEOUT_S} s in {folder}") from None
-    if process.returncode != 0:
-        raise BenchError(f"ngspice exited with {process.returncode} in {folder}")
-    return folder / "frontend.txt"
+    conversion.run_ngspice(deck, TIMEOUT_S)
+    return deck.parent / "frontend.txt"
 
 
 def frame_figures(columns, start_ns):
@@ -235,7 +226,7 @@ def main(argv=None):
             times = plan(TAU_NS, key[0])
             results[key] = (frame_figures(columns, times["total"]), frame_figures(columns, times["difference"]))
         values = figures(results)
-    except (BenchError, waveform.WaveformError, OSError, KeyError) as error:
+    except (BenchError, conversion.ConversionError, waveform.WaveformError, OSError, KeyError) as error:
         print(f"frontend: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():
