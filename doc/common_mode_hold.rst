@@ -99,6 +99,44 @@ ss_cold. The same servo at 25 ns was worse than none, because it restores the co
 mode while the photodiode sits on the late tap. The loop must therefore settle well
 within the 40 ns window.
 
+Measured
+--------
+
+These figures come from the schematic netlists in the CI run of a clean clone of the
+revision that built the change (``signoff run signoff/tyrlux.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Share of the window light in the taps (``frontend``)
+     - 99.92 %
+     - 99.83 %
+     - 99.85 %
+   * - Front-end centroid error, 3 ns, 20 fC (``frontend``)
+     - +0.64 ns
+     - +0.52 ns
+     - +0.60 ns
+   * - Front-end centroid at 10 fC against 20 fC (``frontend``)
+     - 9 ps
+     - 19 ps
+     - 7 ps
+   * - Uncalibrated centroid of a whole conversion (``channel``)
+     - +0.64 ns
+     - +0.58 ns
+     - +0.68 ns
+   * - Phase margin of the hold loop (``holdloop``)
+     - 104 deg
+     - 103 deg
+     - 103 deg
+
+Calibrated with conversions at 1 and 5 ns and 20 fC, the conversions at 3 ns read 25 ps
+off at 20 fC and 17 ps off at 10 fC (``lifetime``, tt), against 656 ps at 10 fC in the
+first channel.
+
 Checks
 ------
 

@@ -257,8 +257,8 @@ Uncalibrated centroid at tt
    The causes turned out to be elsewhere. The run-down reference was still waking up
    in the first slot (see Run-down, Wake-up), which alone read code_total about 16
    counts high, and the photodiode followed the summing-node common mode (see
-   Common-mode hold). With both fixed, the ``channel`` bench reads +0.66 ns at tt,
-   +0.60 ns at ss_cold and +0.61 ns at ff_hot. What is left is mostly a delay of the
+   Common-mode hold). With both fixed, the ``channel`` bench reads +0.58 to
+   +0.68 ns over the three corners (CI run of the revision that added the hold). What is left is mostly a delay of the
    light by the integrating loop and the tap switch resistance, partly offset by the
    late boundary path.
 

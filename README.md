@@ -91,28 +91,28 @@ clock edge after the one that first samples start high, and busy rises on it.
 ## Results
 
 Every figure below comes from the schematic netlists (with estimated wire loads) in
-ngspice, from one whole run of `signoff run signoff/tyrlux.toml` on this revision;
-nothing is drawn or extracted yet, and the real-number model is not built. "Worst" is
-the worst corner or sample. Rows that are not met stand in `signoff/pending` with their
-reasons.
+ngspice, from one whole run of `signoff run signoff/tyrlux.toml` on this revision (the
+CI run of a clean clone); nothing is drawn or extracted yet, and the real-number model is
+not built. "Worst" is the worst corner or mismatch sample. Rows that are not met stand in
+`signoff/pending` with their reasons.
 
 | Row | Limit | Worst (where) | Status |
 |---|---|---|---|
-| Lifetime error at 3 ns, 20 fC, calibrated at 1 and 5 ns (lifetime_transistors) | at most 300 ps | 26 ps (tt) | met |
-| Lifetime error at 3 ns, 10 fC, same calibration (stretch, reported) | 300 ps | 656 ps (tt) | not met, reported |
-| Uncalibrated centroid error, 3 ns, 20 fC (channel_centroid) | within 1 ns | +4.13 ns (ss_cold); +2.14 ns at tt, +0.93 ns at ff_hot | not met, pending |
-| Active power (active_power) | at most 600 uW | 222 uW (tt) | met |
-| OTA DC gain over the output range (ota_dc_gain) | at least 60 dB | 63.3 dB (ss_cold) | met |
-| Integrating-loop phase margin with Cpd (loop_phase_margin) | at least 60 deg | 73.9 deg (ss_cold), unity gain 39 to 43 MHz | met |
-| CMFB loop phase margin (cmfb_phase_margin) | at least 45 deg | 54.8 deg (tt) | met |
+| Lifetime error at 3 ns, 20 fC, calibrated at 1 and 5 ns (lifetime_transistors) | at most 300 ps | 25 ps (tt) | met |
+| Lifetime error at 3 ns, 10 fC, same calibration (lifetime_transistors_10fc) | at most 300 ps | 17 ps (tt) | met |
+| Uncalibrated centroid error, 3 ns, 20 fC (channel_centroid) | within 1 ns | +0.68 ns (ff_hot); +0.64 ns at tt, +0.58 ns at ss_cold | met |
+| Active power (active_power) | at most 600 uW | 408 uW (tt) | met |
+| OTA DC gain over the output range (ota_dc_gain) | at least 60 dB | 65.2 dB (ss_cold) | met |
+| Integrating-loop phase margin with Cpd (loop_phase_margin) | at least 60 deg | 79.8 deg (ss_cold) | met |
+| CMFB loop phase margin (cmfb_phase_margin) | at least 45 deg | 65.6 deg (ss_cold) | met |
 | Comparator residual offset after trim, 10 samples (comparator_offset_trimmed) | at most 1.5 mV | 0.97 mV (ff_hot) | met |
-| Comparator offset before trim (reported) | | 7.28 mV (ss_cold) | reported |
-| Comparator drift with the 27 C code held (reported) | | 1.69 mV (ss_cold) | reported |
+| Comparator offset before trim (reported) | | 7.28 mV (30 samples) | reported |
+| Comparator drift with the 27 C code held (reported) | | 1.69 mV (30 samples) | reported |
 | Comparator input noise, .noise estimate (reported) | | 1225 uV (ss_cold) | reported |
 | Bias after a slow supply ramp (bias_startup) | within 2 % | below 1e-5 % (all) | met |
 | Ready after release (wakeup_ready) | at most 2 us | 1.795 us (all) | met |
-| Bias at ready (wakeup_bias) | within 2 % | 0.002 % (ff_hot) | met |
-| Output common mode at ready (wakeup_common_mode) | within 10 mV | 1.71 mV (ss_cold) | met |
+| Bias at ready (wakeup_bias) | within 2 % | 0.001 % (ff_hot) | met |
+| Output common mode at ready (wakeup_common_mode) | within 10 mV | 2.53 mV (tt) | met |
 | Power-down current, ff_hot (powerdown_current) | at most 200 nA | 170 nA | met |
 | Power-down current, stretch | 50 nA | 170 nA | not met, reported |
 | Lifetime error over corners, both intensities (model) | 300 ps | | not built, pending |
@@ -123,31 +123,36 @@ The project's own rows, from the block budgets and the design review:
 
 | Row | Limit | Worst (where) | Status |
 |---|---|---|---|
-| Dark charge a period, total frame (R1) | 0.03 fC | 0.015 fC real, 0.057 fC with 0.1 mV forced (ff_hot) | not met, pending |
-| Dark charge a period, difference frame (R1) | 0.03 fC | 0.121 fC real (ss_cold), 0.181 fC forced (tt) | not met, pending |
-| Dark conversion codes against the latency, 2 samples at tt (R2) | 0.5 LSB | 1.5 LSB (codes 3 and 3, sample 2, comparator untrimmed) | not met, pending |
+| Share of the window light in the taps (frontend_light_share) | at least 99 % | 99.83 % (ss_cold) | met |
+| Front-end centroid error, 3 ns, 20 fC (frontend_centroid) | within 1 ns | +0.64 ns (tt) | met |
+| Front-end centroid at 10 fC against 20 fC (reported) | | 19 ps (ss_cold) | reported |
+| Common-mode hold phase margin with Cpd (hold_phase_margin) | at least 60 deg | 103 deg (ss_cold) | met |
+| Common-mode hold at ready (wakeup_hold) | 1 mV | 0.03 mV (ss_cold) | met |
+| Run-down current at ready (wakeup_rundown) | 2 % | 1.99 % (ss_cold) | met |
+| Dark charge a period, total frame, worse of real and 0.1 mV forced (R1) | 0.03 fC | 0.025 fC (tt) | met |
+| Dark charge a period, difference frame, worse of real and 0.1 mV forced (R1) | 0.03 fC | 0.051 fC forced, 0.015 fC real (tt) | not met, pending |
+| Dark conversion codes against the latency, 2 samples at tt (R2) | 0.5 LSB | 1.5 LSB (codes 2 and 3, sample 1, comparator untrimmed) | not met, pending |
 | iref pin outside the rails in power-down (R5) | 0 mV | 0 mV (ff_hot) | met |
-| Taps injection a period | 0.03 fC | 0.028 fC (tt) | met |
-| Taps break-before-make gap | positive | 305 ps (ff_hot) | met |
-| Equalize leak, 50 uV across | 0.01 fC | 0.017 fC (ff_hot) | not met, pending |
-| Equalize settling, 100 mV step in 5 ns | 5 % | 5.6 % (ss_cold) | not met, pending |
+| Taps injection a period, summing nodes held | 0.03 fC | 0.013 fC (ss_cold) | met |
+| Taps break-before-make gap, every handover | positive | 311 ps (ff_hot) | met |
+| Equalize leak, 50 uV across for 10 ns | 0.01 fC | 0.0088 fC (ff_hot) | met |
 | Run-down current, total frame | 190 to 210 nA | 203.4 nA (ff_hot) | met |
 | Run-down ratio against 0.6 | 0.5 % | 0.0001 % (ff_hot) | met |
-| Run-down ratio, 5 mismatch samples | 0.5 % | 1.99 % (tt) | not met, pending |
+| Run-down ratio, 5 mismatch samples | 0.5 % | 1.87 % (tt) | not met, pending |
 | Run-down compliance, 0.45 to 0.85 V | 0.5 % | 0.04 % (ff_hot) | met |
-| Summing-node difference after auto-zero | 50 uV | 0.000015 uV (ss_cold), no mismatch | met |
+| Summing-node difference after auto-zero | 50 uV | below 1e-5 uV, no mismatch | met |
 | Output difference after auto-zero | 0.5 mV | below 1 nV, no mismatch | met |
-| Output common-mode drift over a frame | 2 mV | 2.82 mV (ss_cold) | not met, pending |
+| Output common-mode drift over a frame | 2 mV | 0.097 mV (ss_cold) | met |
 | Comparator decision at 1 mV, 10 samples | 4 ns | 3.19 ns (ss_cold) | met |
 | Comparator trim step, 10 samples | 1.5 mV | 1.94 mV (ff_hot) | not met, pending |
 | Comparator trim range, 10 samples | at least 25 mV | 26.8 mV (ss_cold) | met |
 | Bias settling after release | 1.3 us | 0.92 us (ss_cold) | met |
-| Bias cell current | 40 uA | 40.98 uA (ff_hot) | not met, pending |
-| Bias cell power-down current, ff_hot | 5 nA | 0.16 nA | met |
+| Bias cell current | 40 uA | 47.5 uA (ff_hot) | not met, pending |
+| Bias cell power-down current, ff_hot | 5 nA | 0.17 nA | met |
 
-One whole conversion (11.5 us of simulated time from power-down) takes about 16
-CPU-minutes at typical on this machine (the lifetime bench's four conversions took 61.9
-CPU-minutes), twice the 8-minute aim; this is on the pending list.
+The whole sign-off run (`make test` in CI on a clean clone) took 17.4 minutes on eight
+cores and 115 CPU-minutes. One whole conversion at typical (11.5 us of simulated time
+from power-down, `make conversion` alone on the machine) took 4.8 CPU-minutes.
 
 ## Running it
 
@@ -168,8 +173,7 @@ every configuration in `signoff/`:
 
     make test
 
-A whole `signoff run signoff/tyrlux.toml` took 36 minutes on eight cores (262
-CPU-minutes), most of it in the nine whole-channel conversions.
+`.ci/run` prints the wall and CPU time of `make test`.
 
 ## Layout of the repository
 
@@ -183,7 +187,7 @@ CPU-minutes), most of it in the nine whole-channel conversions.
 | `tests/` | pytest tests, the Icarus sequence test, and test inputs in `tests/cases/` |
 | `tools/wireload.py` | Estimated wire loads added to every schematic netlist |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review and design notes |
+| `doc/` | Design review, design notes and the common-mode hold |
 
 Schematic netlists get estimated wire loads by one rule: every net inside a cell that is
 not a supply carries 0.5 fF to vssa for each device terminal on it (a 5 um run of metal 1
