@@ -222,8 +222,8 @@ def main(argv=None):
             files = dict(zip(decks, pool.map(run_one, decks.values())))
         results = {}
         for key, path in files.items():
-            columns = waveform.read(path, plan(TAU_NS, key[0])["stop"] - CYCLE)
             times = plan(TAU_NS, key[0])
+            columns = waveform.read(path, times["stop"] - CYCLE)
             results[key] = (frame_figures(columns, times["total"]), frame_figures(columns, times["difference"]))
         values = figures(results)
     except (BenchError, conversion.ConversionError, waveform.WaveformError, OSError, KeyError) as error:

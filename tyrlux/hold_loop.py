@@ -3,8 +3,9 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
+
+from . import conversion
 
 CELL = "tyrlux_cmhold"
 OPEN_CELL = "tyrlux_cmhold_open"
@@ -112,29 +113,21 @@ def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
-        work = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        work = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "loop"
     except KeyError as missing:
         print(f"hold_loop: {missing.args[0]} is not set; run this from signoff", file=sys.stderr)
         return 1
     try:
         cell = open_loop_cell(pathlib.Path(netlist).read_text())
-    except (OSError, BenchError) as error:
+        work.mkdir(parents=True, exist_ok=True)
+        deck = work / "run.sp"
+        deck.write_text(DECK.format(header=header, netlist=netlist, open_cell=cell, open_cell_name=OPEN_CELL))
+        conversion.run_ngspice(deck, TIMEOUT_S)
+        output = (work / "run.log").read_text()
+    except (OSError, BenchError, conversion.ConversionError) as error:
         print(f"hold_loop: {error}", file=sys.stderr)
         return 1
-    deck = work / "hold_loop.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist, open_cell=cell, open_cell_name=OPEN_CELL))
-    with open(work / "hold_loop.log", "w") as log:
-        try:
-            process = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=subprocess.PIPE,
-                                     stderr=log, text=True, timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            print(f"hold_loop: ngspice ran past {TIMEOUT_S} s", file=sys.stderr)
-            return 1
-        log.write(process.stdout)
-    if process.returncode != 0:
-        print(f"hold_loop: ngspice exited with {process.returncode}", file=sys.stderr)
-        return 1
-    figures = re.findall(r"^(hold_\w+) = (\S+)$", process.stdout, re.MULTILINE)
+    figures = re.findall(r"^(hold_\w+) = (\S+)$", output, re.MULTILINE)
     if len(figures) != 3:
         print("hold_loop: the loop gain was not measured", file=sys.stderr)
         return 1
