@@ -150,8 +150,9 @@ The project's own rows, from the block budgets and the design review:
 | Bias cell current | 40 uA | 47.5 uA (ff_hot) | not met, pending |
 | Bias cell power-down current, ff_hot | 5 nA | 0.17 nA | met |
 
-The whole sign-off run (`make test` in CI on a clean clone) took 17.4 minutes on eight
-cores and 115 CPU-minutes. One whole conversion at typical (11.5 us of simulated time
+Two CI runs of clean clones of this revision (`make test`, eight cores) gave the same
+figures and took 17.4 and 25.5 minutes, 115 and 136 CPU-minutes; the CPU time moves by
+up to a third with the load on the machine. One whole conversion at typical (11.5 us of simulated time
 from power-down, `make conversion` alone on the machine) took 4.8 CPU-minutes.
 
 ## Running it
