@@ -129,8 +129,31 @@ Photodiode returned to vref
 Equalize strength
    Equalizing for 10 ns instead of 5 ns doubles the leak of any summing-node
    difference through the equalize pair. The photodiode only has to follow the held
-   level now, so the equalize switches went back to long devices (L = 1.2, about
-   25 kohm each).
+   level now, so the equalize switches went back to long devices. At L = 1.2 the
+   ``taps_eq`` leak with 50 uV across for 10 ns was 0.0127 fC at tt and 0.0156 fC at
+   ff_hot against 0.01 fC, and at L = 2 still 0.0105 fC at ff_hot. They are now
+   L = 2.5, which reads 0.0072 fC at tt and 0.0088 fC at ff_hot.
+
+Dark charge with the photodiode parked
+   With the long equalize pair, the ``frontend`` dark frames read about -0.09 fC a
+   period at tt, although ``taps`` (summing nodes held by bench sources) read only
+   0.04 fC. The pair's channel charge (about 5 fC) kicks the common mode of both
+   summing nodes at every edge, and the hold cell corrects that kick while the
+   photodiode already sits on one tap, so the photodiode's share of the correction
+   lands in that tap alone. Half-size dummies on both summing nodes for the equalize
+   pair and for the early and late switches remove the kick, and the early and late
+   photodiode dummies went from L = 0.15 to 0.18, which balanced ``taps`` at all three
+   corners (0.010 to 0.013 fC). The dark frames now read 0.004 to 0.015 fC with the
+   real residual. With 0.1 mV forced between the summing nodes the difference frame
+   still reads 0.037 to 0.051 fC (CI run), because a parked photodiode carries half the
+   forced difference into each tap it joins. This is open.
+
+CMFB reference after the wider tail
+   Doubling the OTA tail raised the current in the folding sinks from about 28 uA to
+   45 uA, but the CMFB's replica diode was still sized for 28 uA. In ``integrator``
+   the output common mode sat 34 mV from vocm at the end of auto-zero at tt. The
+   replica is now W = 2.72 instead of 4.45, which gives 1.1 mV at tt, 0.4 mV at ff_hot
+   and 7.3 mV at ss_cold.
 
 Loop gain of the hold
    A plain common-source stage gave about 31 dB of loop gain. Each period y has to
