@@ -28,18 +28,30 @@ rstart start_source start 50
 iiref 0 iref_source dc 1u
 riref iref_source iref 50
 
-* trim held at zero
-vtrim trim_source 0 0
-rtrim_p4 trim_source trim_p4 50
-rtrim_p3 trim_source trim_p3 50
-rtrim_p2 trim_source trim_p2 50
-rtrim_p1 trim_source trim_p1 50
-rtrim_p0 trim_source trim_p0 50
-rtrim_n4 trim_source trim_n4 50
-rtrim_n3 trim_source trim_n3 50
-rtrim_n2 trim_source trim_n2 50
-rtrim_n1 trim_source trim_n1 50
-rtrim_n0 trim_source trim_n0 50
+* comparator trim, a signed code: positive codes set the trim_p bits, negative the trim_n bits.
+* The bench sets the code of its own mismatch sample; without one it stays at zero.
+.param trim_code=0
+.param trim_mag={abs(trim_code)}
+vtrim_p4 trim_p4_source 0 {vdd*(trim_code>0)*(floor(trim_mag/16)-2*floor(trim_mag/32))}
+rtrim_p4 trim_p4_source trim_p4 50
+vtrim_p3 trim_p3_source 0 {vdd*(trim_code>0)*(floor(trim_mag/8)-2*floor(trim_mag/16))}
+rtrim_p3 trim_p3_source trim_p3 50
+vtrim_p2 trim_p2_source 0 {vdd*(trim_code>0)*(floor(trim_mag/4)-2*floor(trim_mag/8))}
+rtrim_p2 trim_p2_source trim_p2 50
+vtrim_p1 trim_p1_source 0 {vdd*(trim_code>0)*(floor(trim_mag/2)-2*floor(trim_mag/4))}
+rtrim_p1 trim_p1_source trim_p1 50
+vtrim_p0 trim_p0_source 0 {vdd*(trim_code>0)*(floor(trim_mag/1)-2*floor(trim_mag/2))}
+rtrim_p0 trim_p0_source trim_p0 50
+vtrim_n4 trim_n4_source 0 {vdd*(trim_code<0)*(floor(trim_mag/16)-2*floor(trim_mag/32))}
+rtrim_n4 trim_n4_source trim_n4 50
+vtrim_n3 trim_n3_source 0 {vdd*(trim_code<0)*(floor(trim_mag/8)-2*floor(trim_mag/16))}
+rtrim_n3 trim_n3_source trim_n3 50
+vtrim_n2 trim_n2_source 0 {vdd*(trim_code<0)*(floor(trim_mag/4)-2*floor(trim_mag/8))}
+rtrim_n2 trim_n2_source trim_n2 50
+vtrim_n1 trim_n1_source 0 {vdd*(trim_code<0)*(floor(trim_mag/2)-2*floor(trim_mag/4))}
+rtrim_n1 trim_n1_source trim_n1 50
+vtrim_n0 trim_n0_source 0 {vdd*(trim_code<0)*(floor(trim_mag/1)-2*floor(trim_mag/2))}
+rtrim_n0 trim_n0_source trim_n0 50
 
 * next stage of the outputs
 cready ready 0 5f

@@ -26,3 +26,47 @@ def test_run_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(conversion.ConversionError):
         conversion.run([(3.0, 20.0)])
+
+
+def bits(text):
+    """Trim source expressions of a written deck, by bit name."""
+    return {line.split()[0]: line.split()[3] for line in text.splitlines() if line.startswith("vtrim_")}
+
+
+def test_trim_code_reaches_the_deck(tmp_path):
+    text = conversion.write_deck(tmp_path / "run", 3.0, 0.0, "h", "n", trim_code=-21).read_text()
+    assert ".param trim_code=-21" in text and ".param trim_code=0" not in text
+    assert len(bits(text)) == 10
+    plain = conversion.write_deck(tmp_path / "zero", 3.0, 0.0, "h", "n").read_text()
+    assert ".param trim_code=0" in plain
+
+
+def test_deck_without_trim_line_fails(tmp_path, monkeypatch):
+    plain = tmp_path / "plain.sp"
+    plain.write_text("* no trim\n.include $ROOT/build/stimulus/light_3ns_20fc.spice\n.end\n")
+    monkeypatch.setattr(conversion, "DECK", plain)
+    with pytest.raises(conversion.ConversionError):
+        conversion.write_deck(tmp_path / "run", 3.0, 20.0, "h", "n", trim_code=4)
+
+
+def fake_ngspice(log_text):
+    def run(deck, timeout_s=None):
+        (deck.parent / "run.log").write_text(log_text)
+    return run
+
+
+@pytest.mark.parametrize("log_text, code", [("offset_trimmed_mv = 0.4\ntrim_code = -7\n", -7),
+                                            ("trim_code = 12\ndelay_ns = 1.2\n", 12)])
+def test_trim_search_reads_its_code(tmp_path, monkeypatch, log_text, code):
+    monkeypatch.setattr(conversion, "run_ngspice", fake_ngspice(log_text))
+    assert conversion.search_trim(tmp_path / "trim", "h.spice", "n.spice") == code
+    deck = (tmp_path / "trim" / "run.sp").read_text()
+    assert deck.splitlines()[1:3] == [".include h.spice", ".include n.spice"]
+
+
+@pytest.mark.parametrize("log_text", ["", "trim_code = \n", "trim_code = 3\ntrim_code = 4\n",
+                                      "trim_code = 2.5\n"])
+def test_trim_search_without_one_code_fails(tmp_path, monkeypatch, log_text):
+    monkeypatch.setattr(conversion, "run_ngspice", fake_ngspice(log_text))
+    with pytest.raises(conversion.ConversionError):
+        conversion.search_trim(tmp_path / "trim", "h", "n")

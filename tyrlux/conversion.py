@@ -11,6 +11,9 @@ from . import schedule, stimulus, waveform
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "channel.sp"
+TRIM_DECK = ROOT / "benches" / "comparator.sp"
+TRIM_LINE = re.compile(r"^\.param trim_code=0$", re.MULTILINE)
+TRIM_RESULT = re.compile(r"^trim_code = (-?\d+)\s*$", re.MULTILINE)
 STIMULUS_LINE = re.compile(r"^\.include \$ROOT/build/stimulus/light_\S+\.spice$", re.MULTILINE)
 INCLUDE_LINE = re.compile(r"^\.include \$ROOT/(\S+)$", re.MULTILINE)
 LOGIC_IMAGE = "build/rtl/tyrlux_control.vvp"
@@ -37,8 +40,8 @@ def _inline(text):
     return INCLUDE_LINE.sub(expand, text).replace("$ROOT", str(ROOT))
 
 
-def write_deck(folder, tau_ns, charge_fc, header, netlist):
-    """The channel deck with this run's light, models and cells.
+def write_deck(folder, tau_ns, charge_fc, header, netlist, trim_code=0):
+    """The channel deck with this run's light, trim code, models and cells.
 
     Each run gets its own copy of the logic's Icarus image, because runs
     that share one file interfere when they load it at the same time.
@@ -51,6 +54,9 @@ def write_deck(folder, tau_ns, charge_fc, header, netlist):
     text, count = STIMULUS_LINE.subn(f".include {light_file}", text)
     if count != 1:
         raise ConversionError(f"{DECK}: expected one stimulus include, found {count}")
+    text, count = TRIM_LINE.subn(f".param trim_code={int(trim_code)}", text)
+    if count != 1:
+        raise ConversionError(f"{DECK}: expected one trim code line, found {count}")
     shutil.copy(ROOT / LOGIC_IMAGE, folder / "control.vvp")
     title, body = text.split("\n", 1)
     body = _inline(body).replace(str(ROOT / LOGIC_IMAGE), "control.vvp")
@@ -73,6 +79,23 @@ def run_ngspice(deck, timeout_s=TIMEOUT_S):
         raise ConversionError(f"ngspice exited with {process.returncode} in {folder}")
 
 
+def search_trim(folder, header, netlist):
+    """Trim code of this sample's comparator, from the comparator bench's own search.
+
+    The comparator is the first instance of the channel, so with the same header
+    (seed) it draws the same mismatch here as in the channel.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    title, body = TRIM_DECK.read_text().split("\n", 1)
+    deck = folder / "run.sp"
+    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
+    run_ngspice(deck)
+    found = TRIM_RESULT.findall((folder / "run.log").read_text())
+    if len(found) != 1:
+        raise ConversionError(f"expected one trim code in {folder / 'run.log'}, found {len(found)}")
+    return int(found[0])
+
+
 def run_one(deck):
     folder = deck.parent
     run_ngspice(deck)
@@ -82,10 +105,10 @@ def run_one(deck):
     return result
 
 
-def run(points):
+def run(points, trim_code=0):
     """Codes of conversions at [(tau_ns, charge_fc), ...], run side by side."""
     header, netlist, work = signoff_environment()
-    decks = [write_deck(work / f"tau_{tau:g}ns_{charge:g}fc", tau, charge, header, netlist)
+    decks = [write_deck(work / f"tau_{tau:g}ns_{charge:g}fc", tau, charge, header, netlist, trim_code)
              for tau, charge in points]
     with ThreadPoolExecutor(max_workers=len(decks)) as pool:
         return list(pool.map(run_one, decks))
