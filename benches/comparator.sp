@@ -16,12 +16,13 @@ Ren en_src cmp_en 50
 Vpd pd_src 0 0
 Rpd pd_src pwr_dn 50
 
-* differential input around vdda/2 + 0.2 V, set by vdiff, plus a +-1 mV square wave when ksquare is 1
+* differential input around vdda/2, where the integrator outputs cross (vocm), set by vdiff,
+* plus a +-1 mV square wave when ksquare is 1
 Vdiff vdiff 0 dc 0
 Vksquare ksquare 0 dc 0
 Vsquare square 0 pwl(0 1m 10n 1m 10.1n -1m 20n -1m 20.1n 1m)
-Bip ip_src 0 V = v(vdda)/2 + 0.2 + (v(vdiff) + v(ksquare)*v(square))/2
-Bin in_src 0 V = v(vdda)/2 + 0.2 - (v(vdiff) + v(ksquare)*v(square))/2
+Bip ip_src 0 V = v(vdda)/2 + (v(vdiff) + v(ksquare)*v(square))/2
+Bin in_src 0 V = v(vdda)/2 - (v(vdiff) + v(ksquare)*v(square))/2
 Rip ip_src in_p 50
 Rin in_src in_n 50
 

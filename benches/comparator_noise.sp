@@ -12,8 +12,8 @@ Ven cmp_en 0 {vdd}
 Vpd pwr_dn 0 0
 Vtrim trim 0 0
 
-* differential drive through 50 ohm, common mode at vdda/2 + 0.2 V
-Vcm cm 0 {vdd/2 + 0.2}
+* differential drive through 50 ohm, common mode at vdda/2 where the integrator outputs cross
+Vcm cm 0 {vdd/2}
 Vd vd 0 dc 0 ac 1
 Ep ip_src cm vd 0 0.5
 En in_src cm vd 0 -0.5

@@ -21,7 +21,8 @@ ven en_s 0 dc {vdd} pulse(0 {vdd} 200n 100p 100p 1u 2u)
 ren en_s rd_en 50
 vdiff1 diff1_s 0 {vdd}
 rdiff1 diff1_s diff1 50
-rdiff0 0 diff0 50
+vdiff0 diff0_s 0 0
+rdiff0 diff0_s diff0 50
 rpwr 0 pwr_dn 50
 vpwr3 pwr3_s 0 {vdd}
 rpwr3 pwr3_s pwr3 50
@@ -93,20 +94,31 @@ let vpin_low = vpin_min * 1000
 echo "powerdown_iref_max_mv = $&vpin_high"
 echo "powerdown_iref_min_mv = $&vpin_low"
 
-* ratio and compliance from a sweep of the summing nodes with rd_en held high
+* Ratio and compliance from sweeps of the summing nodes with rd_en held high.
+* Both frames are taken from the same cell x1, with rd_diff switched between the
+* sweeps, because a second cell would add its own reference mismatch to the ratio.
+* Mismatch draws stay fixed across the alter.
+let vdda_level = v(vdda)[0]
+set vhigh = $&vdda_level
 dc vsum_src 0.45 0.85 0.05
-let pe = abs(i(vse2) / i(vse1) / 0.6 - 1) * 100
-let ne = abs(i(vsl2) / i(vsl1) / 0.6 - 1) * 100
+let total_e = i(vse1)
+let total_l = i(vsl1)
+alter vdiff0 dc = $vhigh
+dc vsum_src 0.45 0.85 0.05
+let diff_e = i(vse1)
+let diff_l = i(vsl1)
+let pe = abs(diff_e / dc1.total_e / 0.6 - 1) * 100
+let ne = abs(diff_l / dc1.total_l / 0.6 - 1) * 100
 let ratio = max(vecmax(pe[1,7]), vecmax(ne[1,7]))
 echo "ratio_error_pct = $&ratio"
-let ce1 = abs(i(vse1)[8] - i(vse1)[0]) / abs(i(vse1)[4]) * 100
-let cl1 = abs(i(vsl1)[8] - i(vsl1)[0]) / abs(i(vsl1)[4]) * 100
-let ce2 = abs(i(vse2)[8] - i(vse2)[0]) / abs(i(vse2)[4]) * 100
-let cl2 = abs(i(vsl2)[8] - i(vsl2)[0]) / abs(i(vsl2)[4]) * 100
+let ce1 = abs(dc1.total_e[8] - dc1.total_e[0]) / abs(dc1.total_e[4]) * 100
+let cl1 = abs(dc1.total_l[8] - dc1.total_l[0]) / abs(dc1.total_l[4]) * 100
+let ce2 = abs(diff_e[8] - diff_e[0]) / abs(diff_e[4]) * 100
+let cl2 = abs(diff_l[8] - diff_l[0]) / abs(diff_l[4]) * 100
 let span = max(max(ce1, cl1), max(ce2, cl2))
 echo "compliance_pct = $&span"
-let range_e1 = abs(i(vse1)[6] - i(vse1)[1]) / abs(i(vse1)[4]) * 100
-let range_l1 = abs(i(vsl1)[6] - i(vsl1)[1]) / abs(i(vsl1)[4]) * 100
+let range_e1 = abs(dc1.total_e[6] - dc1.total_e[1]) / abs(dc1.total_e[4]) * 100
+let range_l1 = abs(dc1.total_l[6] - dc1.total_l[1]) / abs(dc1.total_l[4]) * 100
 let range_inner = max(range_e1, range_l1)
 echo "compliance_inner_pct = $&range_inner"
 .endc

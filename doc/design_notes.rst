@@ -54,6 +54,36 @@ Ratio under mismatch
    tt, against 0.5 %. The output units need about six times their area in strong
    inversion, or unit rotation. This is open.
 
+Ratio bench across two cells
+   The ratio bench took the difference-frame current from a second cell, so each
+   mismatch sample added the two cells' reference mismatch (1.57 to 1.87 % at tt).
+   The macro has one cell and switches rd_diff between the frames, so the bench now
+   sweeps one cell twice with rd_diff low and then high. The same five samples read
+   0.38 to 0.77 %, and a 20-sample run gives a sigma of about 0.57 % (NMOS side) and
+   0.56 % (PMOS side), as the kit's mismatch model predicts for W = 1, L = 20 units
+   (the ratio error is 0.4 times the difference of the mean unit errors of units 1
+   to 3 and units 4 and 5).
+
+Matching against wake-up
+   Three resizes met the ratio and failed the wake-up. Each was run on variant
+   netlists of the cell through ``rundown`` (five samples at tt) and
+   ``rundown_wakeup`` (three corners).
+
+   1. Output units six times larger (W = 6, L = 20), with references and replicas
+      scaled alike: 0.23 to 0.47 % (20 samples reach 0.84 %), but the current at
+      ready is 87 to 102 % low, because the bias lines carry six times the gate load.
+   2. Stacks of four W = 1, L = 20 units (L = 20 is the last model bin): 0.09 to
+      0.45 % and a sigma of about 0.15 %, but 100 % low at ready. The stack's inner
+      nodes charge through the unit's own 40 nA, which takes 2 to 2.6 us.
+   3. Stacks of five (NMOS) and four (PMOS) with small references trimmed to track
+      the units, so that the references no longer load the bias lines: 0.06 to
+      0.31 %, but still about 100 % low at ready, settling after about 6 us.
+
+   The cell keeps its W = 1, L = 20 units, and ``rundown_ratio_mismatch`` stays open
+   at 0.77 %. Taking the 0.6 ratio from the reference (switching the NMOS diode
+   between 24 and 40 2/3 unit copies, so that the output units cancel) or a start-up
+   that holds the cascode sources would let larger units wake in time.
+
 Wake-up
    The references left power-down at the rails, and 1 uA had to charge about 5 pF
    of L = 20 gates on vbn before the PMOS copy could pull vbp down. The cascode
@@ -189,6 +219,32 @@ Untrimmed offset
    Small input and latch devices gave an offset sigma of about 14 mV. An input pair
    of 2 x 4/0.5 a side and latch pairs of 1.5/0.3 bring the worst of ten samples to
    about 7 mV.
+
+Trim step against range at the decision level
+   The comparator bench drove its inputs 0.2 V above vdda/2, while the integrator
+   outputs cross at vocm, about vdda/2. At vdda/2 the decision at ss_cold took
+   5.1 ns, the step read 0.94 to 1.69 mV and the range 22.4 to 40.3 mV over the
+   corners (no mismatch). Low-Vt input and latch NMOS, a 1.0/0.5 tail and 1.26 um
+   set/clr buffer PMOS bring the delay to 3.55 ns at ss_cold. The trim units are
+   now separate 0.42/0.26 instances, so each draws its own mismatch. Over ten
+   samples the step is 0.63 to 1.38 mV and the trimmed offset at most 0.53 mV at
+   every corner, but the range at ss_cold is 20.2 mV against 25 mV.
+
+   The unit's own capacitance moves only 4 % over the corners (0.72 fF at ss_cold,
+   0.75 fF at ff_hot). What moves is the latch's sensitivity to a capacitance on rp:
+   1 fF shifts the offset by 1.27 mV at ss_cold and 2.20 mV at ff_hot. The offset
+   also grows with the logarithm of the capacitance ratio, so 31 units reach only
+   about 0.8 of 31 steps. Meeting both rows needs a ff_hot to ss_cold spread under
+   about 1.45. About fifteen variants stayed between 1.6 and 2.0. Three of them:
+
+   1. A larger unit (0.42/0.28): range 21.7 mV at ss_cold, step 1.44 mV at ff_hot.
+   2. More fixed symmetric load on rp and rn: spread 1.89, worse.
+   3. A complementary array that keeps the total capacitance on rp plus rn
+      constant: spread 2.03, worse.
+
+   ``comparator_trim_range`` stays open at 20.2 mV. A tail current taken from the
+   bias cell, so that the latch's speed holds over the corners, would narrow the
+   spread but needs a new port.
 
 Bias start-up at ss_cold
    The bias took 2.6 us to settle at ss_cold. The kick pulled the PMOS gate and the
