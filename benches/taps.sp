@@ -59,7 +59,7 @@ dpd2 0 pd2 sky130_fd_pr__model__parasitic__diode_ps2nw area=2500 pj=200
 .control
 set num_threads=1
 save i(vse1) i(vsl1) i(vse2) i(vsl2)
-+ v(x1.early_g) v(x1.eq_g) v(x2.early_g) v(x2.late_g) v(x2.drain_g) v(x2.eq_g)
++ v(x1.early_g) v(x1.eq_g) v(x2.early_g) v(x2.late_g) v(x2.drain_g) v(x2.eq_g) v(boundary) v(vdda)
 tran 0.5n 2060n
 
 * charge per period, from the middle of the run-in equalize phase
@@ -100,5 +100,13 @@ echo "bbm_gap_ps = $&gap_least"
 echo "bbm_drain_ps = $&gap_drain"
 echo "bbm_entry_ps = $&gap_entry"
 echo "bbm_boundary_ps = $&gap_boundary"
+
+* boundary delay in period 21, from the pin at half supply to each tap switch
+let vhalf = v(vdda)[0]/2
+meas tran t_boundary when v(boundary)=vhalf fall=1 td=1065n
+let boundary_open = (t_e2_off - t_boundary) * 1e12
+let boundary_close = (t_l2_on - t_boundary) * 1e12
+echo "boundary_open_ps = $&boundary_open"
+echo "boundary_close_ps = $&boundary_close"
 .endc
 .end

@@ -33,6 +33,38 @@ Equalize settling over corners
    small replica bias, so that the on-resistance follows a resistor and not the
    threshold and supply.
 
+Boundary path
+   The boundary reached the tap switches through six gates (a power-down NAND, an
+   inverter, the select NOR and its inverter, the request NOR and the
+   break-before-make NAND4), all with high-Vt PMOS. In ``taps`` (threshold 0.3 V
+   above vref) the early switch opened 0.72 ns after the pin at tt and 1.26 ns at
+   ss_cold. The boundary now enters the select NOR and a three-input late-request
+   NOR straight from the pin, since the request gates already hold both taps off in
+   power-down. Three gates are gone, and the early switch opens 0.47, 0.80 and
+   0.33 ns after the pin at tt, ss_cold and ff_hot.
+
+   A shorter path than that moves the uncalibrated centroid. With standard-Vt
+   pull-ups of twice the width the switch opened 0.28, 0.42 and 0.22 ns after the
+   pin, but the front end's own lag was then no longer offset. That lag is the tap
+   switch resistance times the photodiode capacitance, plus the summing-node
+   difference that the photodiode carries across at the boundary. In a short
+   two-frame deck of eight periods (schematic, 3 ns, 20 fC) the front-end centroid
+   read +1.11 ns at tt and +1.44 ns at ss_cold, against +0.70 and +0.62 ns with the
+   old path. Tap switches twice as wide (1.68 um) took 0.2 ns of lag off at tt and
+   0.5 ns at ss_cold, yet ``channel`` still read +1.007 ns at ss_cold. Switches three
+   times as wide pushed the dark injection to 0.07 to 0.13 fC a period at tt and
+   ff_hot. The cell therefore keeps high-Vt gates on the shorter path with the
+   twice-wide switches, and ``channel`` reads +0.70 ns at ss_cold. The rest of the
+   lag needs a faster integrating loop.
+
+Tap switch dummies
+   With the tap switches twice as wide, the photodiode-side dummies of
+   0.84/0.18 left 0.03 to 0.065 fC a period of injection at tt and ff_hot, and
+   0.84/0.19 made it worse. The dummy takes back the part of the channel charge that
+   goes to the photodiode at turn-off, and that part grows with the switch's speed.
+   At 0.84/0.165 ``taps`` reads 0.008, 0.016 and 0.012 fC at tt, ss_cold and
+   ff_hot.
+
 Run-down
 --------
 

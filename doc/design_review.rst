@@ -136,9 +136,15 @@ fault, how bad it was, what changed, and the test or run that covers it now.
      - The boundary reaches the tap switches 0.64 to 1.25 ns late through six gates,
        which moves the centroid by -0.69 ns at tt and -1.27 ns at ss_cold.
      - major
-     - Not fixed yet. The ``taps`` bench reports the break-before-make gaps, and the
-       front end's other delays now roughly offset it.
-     - Open, on the pending list.
+     - Three gates fewer (the boundary enters the select and late-request gates
+       from the pin) and tap switches twice as wide: the early switch opens 0.47,
+       0.80 and 0.33 ns after the pin at tt, ss_cold and ff_hot. A path with
+       standard-Vt gates (0.22 to 0.42 ns) was tried and not kept, because the
+       front end's own lag of 1.1 to 1.4 ns was then left uncompensated and
+       ``channel_centroid`` read +1.007 ns at ss_cold (design notes, boundary path).
+     - Row ``taps_boundary_delay`` (at most 1 ns, every corner), the ``taps``
+       figures ``boundary_open_ps`` and ``boundary_close_ps`` and
+       ``taps_break_before_make`` at every corner, and ``channel_centroid``.
    * - H1
      - The hold cell returns the frame's whole common-mode charge (about 1 pC at the
        overflow count) through vref at the start of auto-zero, so the held level and
