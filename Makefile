@@ -10,9 +10,12 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists check clean
 
-all: netlists rtl stimulus
+all: netlists layout rtl stimulus
 
 netlists: $(NETLISTS)
+
+# the raw netlists stay: LVS reads the comparator's
+.SECONDARY: $(RAW)
 
 # xschem wants a private folder in HOME, and serial runs
 build/xschem/raw/%.spice: cells/%.sch $(wildcard cells/*.sym)
@@ -79,3 +82,12 @@ test: check signoff
 # the main job: one conversion at typical, 3 ns and 20 fC
 conversion: all
 	signoff sim signoff/tyrlux.toml channel --corner tt
+
+# comparator layout: Magic draws it from its script; LVS compares it with the raw netlist
+.PHONY: layout
+layout: build/layout/tyrlux_comparator.gds build/xschem/raw/tyrlux_comparator.spice
+
+build/layout/tyrlux_comparator.gds: layout/tyrlux_comparator.tcl
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > /dev/null
+	@test -s $@ || { echo "magic wrote no layout for $<"; exit 1; }

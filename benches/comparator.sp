@@ -264,7 +264,7 @@ while pass < 2
     alter vksquare dc = 1
     tran 10p 30n
     let vhalf = vcorner/2
-    meas tran tfall trig v(clk) val=$&vhalf rise=2 targ v(cmp) val=$&vhalf fall=1
+    meas tran tfall trig v(clk) val=$&vhalf rise=2 targ v(cmp) val=$&vhalf td=10n fall=1
     meas tran trise trig v(clk) val=$&vhalf rise=3 targ v(cmp) val=$&vhalf td=20n rise=1
     let tdelay = 1e9*max(tfall, trise)
     let iavg = -1e6*mean(i(vdd))

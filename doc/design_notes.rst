@@ -278,6 +278,29 @@ Trim step against range at the decision level
    bias cell, so that the latch's speed holds over the corners, would narrow the
    spread but needs a new port.
 
+Drawn comparator
+   The comparator is drawn by ``layout/tyrlux_comparator.tcl`` (848 um2, 27.9 um by
+   30.4 um; ``signoff run signoff/tyrlux_comparator.toml``). Its extraction carries
+   11.9 fF of wiring on rp and 11.5 fF on rn, against the 19 fF that the wire-load
+   estimate put on each, so every trim unit weighs about 10 % more. Over ten samples
+   on the extracted netlist the step at ff_hot reads 1.38 to 1.50 mV, at its limit,
+   and the range at ss_cold 22.0 to 22.3 mV. A 0.42/0.25 unit would have taken the
+   step off the limit, but its narrower finger pitch broke the poly spacing and
+   metal 1 area rules in the trim array, so the unit stays 0.42/0.26. The 0.4 fF
+   between rp and rn comes from their crossings at different heights in the routing
+   channel, and the systematic offset reads 0.30 to 0.67 mV over the corners.
+
+Trim code from the comparator bench
+   The dark conversion first ran the comparator bench alone with the header (and so
+   the seed) of its own mismatch sample and converted with the code it found. The
+   codes came out worse, 1.5 and 4.5 LSB off. ngspice draws each device's mismatch
+   in the order in which it expands the netlist, and a comparator inside the front
+   end gets other numbers than one on its own: the input pair's delvto read
+   0.0071 V against -0.0010 V alone (``show`` in both decks). The trim search now
+   runs the comparator bench on the whole front end, with the integrator outputs
+   forced by the bench's sources, which gives the same draws as the channel. It
+   takes about 2.5 CPU-minutes a sample instead of 40 s.
+
 Bias start-up at ss_cold
    The bias took 2.6 us to settle at ss_cold. The kick pulled the PMOS gate and the
    detector released it before the loop carried current, so the core crept up from

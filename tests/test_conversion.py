@@ -70,3 +70,19 @@ def test_trim_search_without_one_code_fails(tmp_path, monkeypatch, log_text):
     monkeypatch.setattr(conversion, "run_ngspice", fake_ngspice(log_text))
     with pytest.raises(conversion.ConversionError):
         conversion.search_trim(tmp_path / "trim", "h", "n")
+
+
+def test_trim_deck_runs_the_comparator_inside_the_front_end():
+    text = conversion.trim_deck("h.spice", "n.spice")
+    assert "tyrlux_afe" in text and "tyrlux_comparator\n" not in text.split(".control")[0]
+    assert "xdut." not in text and "v(xa.xcomparator.rn)" in text
+    assert [line.split()[1] for line in text.splitlines() if line.startswith(("Bip ", "Bin "))] == \
+        ["xa.out_p", "xa.out_n"]
+
+
+def test_trim_deck_without_its_device_fails(tmp_path, monkeypatch):
+    bench = tmp_path / "comparator.sp"
+    bench.write_text("* comparator\nBip ip_src 0 V = 1\nBin in_src 0 V = 1\n.end\n")
+    monkeypatch.setattr(conversion, "TRIM_DECK", bench)
+    with pytest.raises(conversion.ConversionError):
+        conversion.trim_deck("h", "n")

@@ -79,16 +79,51 @@ def run_ngspice(deck, timeout_s=TIMEOUT_S):
         raise ConversionError(f"ngspice exited with {process.returncode} in {folder}")
 
 
-def search_trim(folder, header, netlist):
-    """Trim code of this sample's comparator, from the comparator bench's own search.
+AFE_INCLUDES = ("netlist/tyrlux_integrator.spice", "netlist/tyrlux_afe.spice")
+TRIM_DUT = re.compile(r"^Xdut in_p in_n clk cmp_en cmp (.*?)tyrlux_comparator\n", re.MULTILINE | re.DOTALL)
+TRIM_INPUTS = re.compile(r"^B(ip|in) (ip|in)_src 0 (V = .*)\n", re.MULTILINE)
+TRIM_INPUT_RESISTORS = re.compile(r"^R(ip|in) (ip|in)_src (in_p|in_n) 50\n", re.MULTILINE)
+# every input of the front end that the comparator does not use, held low
+AFE_IDLE = """xa pd iref boundary clk az win eq diff rd_en rd_diff cmfb_en cmp_en cmp {trims}tyrlux_afe
+iidle_iref 0 iref 1u
+ridle_pd pd vssa 1meg
+ridle_boundary boundary vssa 50
+ridle_az az vssa 50
+ridle_win win vssa 50
+ridle_eq eq vssa 50
+ridle_diff diff vssa 50
+ridle_rd_en rd_en vssa 50
+ridle_rd_diff rd_diff vssa 50
+ridle_cmfb_en cmfb_en vssa 50
+"""
 
-    The comparator is the first instance of the channel, so with the same header
-    (seed) it draws the same mismatch here as in the channel.
+
+def trim_deck(header, netlist):
+    """The comparator bench run on the comparator inside the whole front end.
+
+    ngspice draws a device's mismatch in the order in which it expands the
+    netlist, and a comparator inside the front end does not draw the numbers it
+    draws alone. So the search runs on the front end as the channel has it, with
+    the integrator outputs forced by the bench's input sources.
     """
-    folder.mkdir(parents=True, exist_ok=True)
     title, body = TRIM_DECK.read_text().split("\n", 1)
+    body, duts = TRIM_DUT.subn(lambda match: AFE_IDLE.format(trims=match.group(1)), body)
+    body, inputs = TRIM_INPUTS.subn(
+        lambda match: f"B{match.group(1)} xa.out_{'p' if match.group(1) == 'ip' else 'n'} 0 {match.group(3)}\n", body)
+    body, resistors = TRIM_INPUT_RESISTORS.subn("", body)
+    if (duts, inputs, resistors) != (1, 2, 2):
+        raise ConversionError(f"{TRIM_DECK}: expected one Xdut and two driven inputs, "
+                              f"found {duts}, {inputs} and {resistors}")
+    body = body.replace("xdut.", "xa.xcomparator.")
+    includes = "".join(f".include {ROOT / name}\n" for name in AFE_INCLUDES)
+    return f"{title}, inside the front end\n.include {header}\n.include {netlist}\n{includes}{body}"
+
+
+def search_trim(folder, header, netlist):
+    """Trim code of this sample's comparator, from the comparator bench's own search."""
+    folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "run.sp"
-    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
+    deck.write_text(trim_deck(header, netlist))
     run_ngspice(deck)
     found = TRIM_RESULT.findall((folder / "run.log").read_text())
     if len(found) != 1:
