@@ -1,14 +1,14 @@
 * tyrlux_integrator loop gain: differential integrating loop and common-mode loop
 
-* supplies, bias and references from bench sources
+* supplies, and bias and references from the bias cell
 vdda vdda 0 {vdd}
 vssa vssa 0 0
-vocm vocm 0 {vdd/2}
-vref vref 0 0.65
-iota ibias_ota 0 10u
-icm ibias_cmfb 0 5u
-ihold ibias_hold 0 5u
 vpd pwr_dn 0 0
+xbias pwr_dn bias_ota bias_cmfb bias_hold vref vocm vdda vssa tyrlux_bias
+vm_ota ibias_ota bias_ota 0
+vm_cmfb ibias_cmfb bias_cmfb 0
+vm_hold ibias_hold bias_hold 0
+.nodeset v(xbias.vn)=0.55 v(xbias.vp)={vdd-0.8} v(xbias.ok)={vdd} v(xbias.st)=0
 vaz az 0 0
 
 * clk and cmfb_en held high freeze the CMFB in its refresh phase (Cs across out and cmfb)
@@ -63,6 +63,16 @@ let pm_dm = 180
 let fu_dm = 0
 let k = 0
 op
+let ota_ua = i(vm_ota)*1e6
+let cmfb_ua = i(vm_cmfb)*1e6
+let hold_ua = i(vm_hold)*1e6
+let vref_v = v(vref)
+let vocm_v = v(vocm)
+echo "ibias_ota_ua = $&ota_ua"
+echo "ibias_cmfb_ua = $&cmfb_ua"
+echo "ibias_hold_ua = $&hold_ua"
+echo "vref_v = $&vref_v"
+echo "vocm_v = $&vocm_v"
 let cin = @m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[cgg]
 let csink = 2*@m.xota.xmsp.msky130_fd_pr__nfet_01v8[cgg]
 alter cgp = $&cin

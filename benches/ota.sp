@@ -1,10 +1,11 @@
 * tyrlux_ota DC differential gain over the integrator output range
 
-* supplies and references
+* supplies, and the bias cell for the OTA current and vocm (its CMFB and hold outputs idle on vdda)
 vdda vdda 0 {vdd}
 vssa vssa 0 0
-vocm vocm 0 {vdd/2}
-ibias ibias 0 10u
+xbias pwr_dn ibias_sink vdda vdda vref vocm vdda vssa tyrlux_bias
+vm_bias ibias ibias_sink 0
+.nodeset v(xbias.vn)=0.55 v(xbias.vp)={vdd-0.8} v(xbias.ok)={vdd} v(xbias.st)=0
 
 * bench common-mode loop, standing in for the CMFB
 bcm cmfb 0 v = {0.75} + 30*((v(out_p)+v(out_n))/2 - v(vocm))
@@ -28,6 +29,7 @@ vdrvn drvn 0 dc 0 ac 0.5 180
 
 .control
 set num_threads=1
+
 let worst = 1e9
 let worst_out = 0
 let worst_cm = 0
@@ -59,5 +61,12 @@ end
 echo "gain_db = $&worst"
 echo "worst_out_v = $&worst_out"
 echo "worst_gate_cm_shift_v = $&worst_cm"
+
+* bias from the cell at this corner
+op
+let ibias_ua = i(vm_bias)*1e6
+let vocm_v = v(vocm)
+echo "ibias_ua = $&ibias_ua"
+echo "vocm_v = $&vocm_v"
 .endc
 .end

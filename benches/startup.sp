@@ -11,11 +11,11 @@ Xdut pwr_dn ota_pin cmfb_pin hold_pin vref vocm vdda vssa tyrlux_bias
 
 * diode-connected PMOS stand-ins for the OTA, CMFB and common-mode hold loads
 Vm_ota ota_pin ota_load 0
-Xload_ota ota_load ota_load vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_ota ota_load ota_load vdda vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 mult=1 m=1
 Vm_cmfb cmfb_pin cmfb_load 0
-Xload_cmfb cmfb_load cmfb_load vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_cmfb cmfb_load cmfb_load vdda vdda sky130_fd_pr__pfet_01v8_lvt L=2 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 mult=1 m=1
 Vm_hold hold_pin hold_load 0
-Xload_hold hold_load hold_load vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+Xload_hold hold_load hold_load vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
 * running-state guess for the reference operating point only
 .nodeset v(xdut.vn)=0.5 v(xdut.vp)={vdd-0.8} v(xdut.ok)={vdd} v(xdut.st)=0

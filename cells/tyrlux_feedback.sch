@@ -226,6 +226,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -150 0 0 {name=CZL model=cap_mim_m3_1 W=38
 C {devices/lab_pin.sym} 800 -180 0 1 {name=l103 sig_type=std_logic lab=sum_l}
 C {devices/lab_pin.sym} 800 -120 0 1 {name=l104 sig_type=std_logic lab=gate_p}
 T {az switches} 1100 -450 0 0 0.3 0.3 {}
+T {gate switch PMOS 1/0.35, small: its charge mismatch set the residual difference} 1100 -410 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -350 0 0 {name=MSGPn L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -234,7 +235,7 @@ C {devices/lab_pin.sym} 1120 -380 0 1 {name=l105 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 1120 -320 0 1 {name=l106 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 1080 -350 0 0 {name=l107 sig_type=std_logic lab=a1}
 C {devices/lab_pin.sym} 1120 -350 0 1 {name=l108 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -350 0 0 {name=MSGPp L=0.35 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -350 0 0 {name=MSGPp L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -250,7 +251,7 @@ C {devices/lab_pin.sym} 1120 -260 0 1 {name=l113 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1120 -200 0 1 {name=l114 sig_type=std_logic lab=gate_p}
 C {devices/lab_pin.sym} 1080 -230 0 0 {name=l115 sig_type=std_logic lab=a1}
 C {devices/lab_pin.sym} 1120 -230 0 1 {name=l116 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -230 0 0 {name=MSGNp L=0.35 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -230 0 0 {name=MSGNp L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}

@@ -158,6 +158,16 @@ Logic leakage
    370 nA in power-down. The integrator's logic is now at L = 0.5 with minimum
    widths, 26 nA in all.
 
+Summing-node difference under mismatch
+   The auto-zero rows read zero without mismatch by construction. With ten
+   fixed-seed samples ``az_sum_diff_uv`` reached 57 uV at ff_hot against 50 uV.
+   About half of it was mismatch in the charge of the lvt PMOS gate switches of the
+   feedback network (4/0.35) when az ends, and most of the rest the OTA's offset
+   moving between az and the frame. The PMOS gate switches are now 1/0.35 (the NMOS
+   half still carries the az current), and ``integrator_az`` reads at most 45.5,
+   39.5 and 34.2 uV over five samples at tt, ss_cold and ff_hot, with the output
+   difference at most 0.073 mV.
+
 Common-mode hold
 ----------------
 
@@ -307,6 +317,28 @@ Bias start-up at ss_cold
    a low current. The kick now pulls the NMOS gate from vdda, so the core settles
    from above, and a stronger detector stops it. Settling is now 0.9 us at ss_cold
    (``bias``).
+
+Bias current over corners
+   The bias cell drew 47.5 uA at ff_hot against 40 uA (``bias``). Its core runs near
+   weak inversion, so the current goes as T/R, and the high-po core resistor spreads
+   by 12.5 %. Together these gave 1.30 times the typical current at ff_hot. The
+   bench's load stand-ins also read the OTA current 7 % low. The core resistor is
+   now n+ diffusion, whose temperature coefficient cancels most of the rise with
+   temperature and whose spread is about half, so the outputs sit at 0.86 to 1.18 of
+   nominal over the corners. The unit is now 1.25 uA, and the core and mirror
+   devices are larger for matching. The cell draws 30.6, 26.4 and 36.0 uA at tt,
+   ss_cold and ff_hot, and 39.0 uA in the worst of 20 mismatch samples at ff_hot.
+   The kit gives the diffusion resistor no mismatch model.
+
+vocm against the CMFB's switch charge
+   Once ``integrator`` took vocm from the bias cell instead of a bench source,
+   ``cm_drift_mv`` read 2.4 to 3.5 mV, while the outputs' own common mode moved by
+   less than 0.3 mV. The CMFB's refresh switches pumped the divider by up to
+   1.65 mV and the az switches kicked it by about 2.5 mV when az ended, and vocm
+   crept back during the frame. A unity-gain buffer with a 2.5 uA tail now drives
+   vocm, which brings the drift to 0.02 to 1.55 mV. One ss_cold mismatch sample
+   still reads 2.10 mV, so the vocm-side switch charge in the CMFB and the feedback
+   network should be balanced for margin.
 
 Divider leakage
    The vocm divider's top switch (1/0.15 PMOS with the whole supply across it) leaked

@@ -120,18 +120,27 @@ fault, how bad it was, what changed, and the test or run that covers it now.
      - The ota, loop and integrator benches bias the OTA from ideal sources at 10 and
        5 uA at every corner, while the bias cell gives other currents there.
      - major
-     - Not fixed yet. The new ``holdloop`` and ``frontend`` benches use the bias cell.
-     - Open, on the pending list.
+     - The three benches instantiate the bias cell and take ibias, vref and vocm from
+       it. With vocm from the cell the integrator's common-mode drift read 2.4 to
+       3.5 mV, which a vocm buffer fixed (design notes, bias).
+     - Rows ``ota_dc_gain``, ``loop_phase_margin``, ``cmfb_phase_margin``,
+       ``integrator_cm_drift`` and ``bias_vocm_peaking``, every corner.
    * - R12
      - The comparator is characterised 0.2 V above the integrator's crossing level.
      - major
-     - Not fixed yet.
-     - Open, on the pending list.
+     - The comparator benches drive the inputs at vdda/2. Low-Vt input and latch
+       devices keep the decision within 4 ns at ss_cold there. The trim range at
+       ss_cold (22.0 mV extracted against 25 mV) is open, with three attempts in the
+       design notes.
+     - Rows ``comparator_*`` with ten samples at every corner, on the extracted
+       comparator.
    * - R13
      - The auto-zero rows cannot fail without mismatch.
      - major
-     - Not fixed yet.
-     - Open, on the pending list.
+     - The rows run on a short bench (``integrator_az``) with five fixed-seed samples
+       at every corner. They first read 57 uV at ff_hot, and smaller PMOS gate
+       switches in the feedback network brought that to 34 uV.
+     - Rows ``integrator_az_sum_difference`` and ``integrator_az_output_difference``.
    * - R14
      - The boundary reaches the tap switches 0.64 to 1.25 ns late through six gates,
        which moves the centroid by -0.69 ns at tt and -1.27 ns at ss_cold.
