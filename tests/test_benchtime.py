@@ -25,7 +25,7 @@ def test_busy_and_idle_benches(tmp_path, capsys):
     idle.mkdir(parents=True)
     script = (f"cd {busy} && {sys.executable} -c '{BUSY.format(1.5)}' & "
               f"cd {idle} && sleep 1.5 & wait")
-    assert benchtime.main(["--interval", "0.1", "--", "sh", "-c", script]) == 0
+    assert benchtime.main(["--interval", "0.1", "--project", str(tmp_path), "--", "sh", "-c", script]) == 0
     table = rows(capsys.readouterr().out)
     assert 1.1 < table["demo:busy"][1] < 1.7
     assert table["demo:idle"][1] < 0.3
@@ -37,8 +37,17 @@ def test_signoff_dir_books_a_command_bench(tmp_path, capsys):
     folder = tmp_path / "build/signoff/demo/spec/lifetime/tt"
     folder.mkdir(parents=True)
     script = f"SIGNOFF_DIR={folder} {sys.executable} -c '{BUSY.format(0.8)}'"
-    benchtime.main(["--interval", "0.1", "--", "sh", "-c", script])
+    benchtime.main(["--interval", "0.1", "--project", str(tmp_path), "--", "sh", "-c", script])
     assert 0.5 < rows(capsys.readouterr().out)["demo:lifetime"][1] < 1.0
+
+
+def test_run_folders_of_other_projects_count_as_other(tmp_path, capsys):
+    folder = tmp_path / "elsewhere/build/signoff/demo/spec/busy/tt"
+    folder.mkdir(parents=True)
+    script = f"cd {folder} && {sys.executable} -c '{BUSY.format(0.5)}'"
+    benchtime.main(["--interval", "0.1", "--project", str(tmp_path / "here"), "--", "sh", "-c", script])
+    table = rows(capsys.readouterr().out)
+    assert "demo:busy" not in table and table["other"][1] > 0.3
 
 
 def test_exit_code_is_passed_on():

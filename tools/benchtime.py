@@ -25,12 +25,15 @@ class ProcError(RuntimeError):
     pass
 
 
-def bench_of(path):
-    match = RUN_FOLDER.search(path or "")
+def bench_of(path, root):
+    """CONFIG:BENCH of a run folder of this project, or None."""
+    if not path or not path.startswith(root.rstrip("/") + "/"):
+        return None
+    match = RUN_FOLDER.search(path)
     return f"{match.group(1)}:{match.group(2)}" if match else None
 
 
-def read_process(proc, pid):
+def read_process(proc, pid, root):
     """(parent pid, CPU seconds, booking key or None) of one process, or None once it is gone."""
     base = proc / str(pid)
     try:
@@ -42,20 +45,21 @@ def read_process(proc, pid):
     fields = stat[stat.rindex(")") + 2:].split()
     ticks = os.sysconf("SC_CLK_TCK")
     cpu = (int(fields[11]) + int(fields[12])) / ticks
-    key = bench_of(cwd)
+    key = bench_of(cwd, root)
     if key is None:
         for item in environ:
             if item.startswith(b"SIGNOFF_DIR="):
-                key = bench_of(item[12:].decode(errors="replace"))
+                key = bench_of(item[12:].decode(errors="replace"), root)
     return int(fields[1]), cpu, key
 
 
 class Monitor:
-    def __init__(self, root_pid, proc="/proc"):
+    def __init__(self, root_pid, proc="/proc", project="."):
         self.proc = pathlib.Path(proc)
         if not (self.proc / str(os.getpid()) / "stat").exists():
             raise ProcError(f"no process table at {self.proc}")
         self.root = root_pid
+        self.project = os.path.realpath(project)
         self.seen = {}
 
     def sample(self):
@@ -63,7 +67,7 @@ class Monitor:
         table = {}
         for entry in self.proc.iterdir():
             if entry.name.isdigit():
-                info = read_process(self.proc, int(entry.name))
+                info = read_process(self.proc, int(entry.name), self.project)
                 if info:
                     table[int(entry.name)] = info
         for pid, (parent, cpu, key) in table.items():
@@ -103,6 +107,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--interval", type=float, default=0.5)
     parser.add_argument("--proc", default="/proc")
+    parser.add_argument("--project", default=".", help="only run folders below this one count")
     parser.add_argument("command", nargs=argparse.REMAINDER)
     args = parser.parse_args(argv)
     command = args.command[1:] if args.command[:1] == ["--"] else args.command
@@ -113,7 +118,7 @@ def main(argv=None):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     child = subprocess.Popen(command)
     try:
-        monitor = Monitor(child.pid, args.proc)
+        monitor = Monitor(child.pid, args.proc, args.project)
     except ProcError:
         child.kill()
         child.wait()
