@@ -220,6 +220,28 @@ Dark charge with the photodiode parked
    still reads 0.037 to 0.051 fC (CI run), because a parked photodiode carries half the
    forced difference into each tap it joins. This is open.
 
+Forced difference in the dark difference frame
+   With 0.1 mV forced between the summing nodes the dark difference frame stays
+   above 0.03 fC a period. A photodiode that visits both summing nodes every period
+   carries part of the forced difference between them whatever the switches do.
+   Parked between the nodes by the equalize pair it starts each window half-way,
+   takes C_pd dV/2 from sum_e when the early tap closes and gives C_pd dV back to
+   sum_l at the boundary, and the equalize phase returns C_pd dV/2, split between the
+   nodes. That is 1.5 C_pd dV = 0.0375 fC a period for 0.25 pF and 0.1 mV, before the
+   leak of the equalize pair itself (about 0.02 fC in 10 ns through two 25 kohm
+   switches). Three attempts, each run through ``frontend``:
+
+   1. Half-size summing-node dummies for the equalize, early and late switches and
+      L = 0.18 photodiode dummies: 0.037 to 0.051 fC (earlier CI run).
+   2. Tap switches twice as wide with retuned photodiode dummies (the boundary
+      change): 0.050 to 0.056 fC (CI run of that revision).
+   3. Equalize switches twice as long (L = 5), to halve the leak term: 0.041 fC at
+      ff_hot, but the real residual then rose to 0.041 fC in the difference frame and
+      the total frame reached 0.034 fC, so it was not kept.
+
+   With the real auto-zero residual the difference frame reads within the limit
+   (``dark_diff_real_fc``). The row stays open.
+
 CMFB reference after the wider tail
    Doubling the OTA tail raised the current in the folding sinks from about 28 uA to
    45 uA, but the CMFB's replica diode was still sized for 28 uA. In ``integrator``
@@ -299,6 +321,17 @@ Drawn comparator
    metal 1 area rules in the trim array, so the unit stays 0.42/0.26. The 0.4 fF
    between rp and rn comes from their crossings at different heights in the routing
    channel, and the systematic offset reads 0.30 to 0.67 mV over the corners.
+
+Power-down leakage of the comparator
+   After the comparator changes, ``powerdown`` read 269 nA at ff_hot against 200 nA.
+   A probe with an ammeter in each block's supply put 232 nA in the comparator and
+   70 nA in the integrator. In the comparator alone (pwr_dn high, clock running,
+   ff_hot) the off standard-Vt PMOS of the phi driver (W = 2) leaked 54 nA, the SR
+   latch 42 nA and the two set/clr buffers 36 nA each. The phi driver and the SR latch
+   PMOS are now high-Vt, which brings ``powerdown`` to 174 nA. High-Vt set/clr buffers
+   as well gave 102 nA, but they lifted the trim step at ff_hot to 1.5625 mV in two
+   of ten samples, so they stay standard-Vt. The decision time at ss_cold is 3.53 ns
+   (``comparator``, ten samples, extracted).
 
 Trim code from the comparator bench
    The dark conversion first ran the comparator bench alone with the header (and so

@@ -277,9 +277,9 @@ gate inv pd -7.78 1 gating 0.42 0.42 pfet_01v8_hvt nfet_01v8
 gate nand en -6.18 1 gating 0.42 0.42 pfet_01v8_hvt nfet_01v8
 gate nand ck -3.78 1 gating 1 1 pfet_01v8_hvt nfet_01v8
 gate inv eni -1.38 1 gating 0.42 0.42 pfet_01v8 nfet_01v8
-gate inv phi 0.22 1 gating 2 1 pfet_01v8 nfet_01v8
-gate nor sr_set 3.62 1 gating 1.5 0.42 pfet_01v8 nfet_01v8
-gate nor sr_clr 6.02 1 gating 1.5 0.42 pfet_01v8 nfet_01v8
+gate inv phi 0.22 1 gating 2 1 pfet_01v8_hvt nfet_01v8
+gate nor sr_set 3.62 1 gating 1.5 0.42 pfet_01v8_hvt nfet_01v8
+gate nor sr_clr 6.02 1 gating 1.5 0.42 pfet_01v8_hvt nfet_01v8
 gate inv out 8.42 1 gating 1 0.42 pfet_01v8 nfet_01v8
 
 place_devices
