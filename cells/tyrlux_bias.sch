@@ -136,11 +136,12 @@ C {lab_pin.sym} 40 470 0 0 {name=l68 sig_type=std_logic lab=st}
 C {lab_pin.sym} 80 500 0 1 {name=l69 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 80 470 0 1 {name=l70 sig_type=std_logic lab=vssa}
 T {kicks vn, the core settles from above} 20 512 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 470 0 0 {name=Mok L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 320 470 0 0 {name=Mok L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
+T {1/1: a wider detector leaked ok high at sf_cold before the core ran} 360 410 0 0 0.15 0.15 {}
 C {lab_pin.sym} 340 440 0 1 {name=l73 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 300 470 0 0 {name=l74 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 340 500 0 1 {name=l75 sig_type=std_logic lab=ok}

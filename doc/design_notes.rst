@@ -373,6 +373,16 @@ vocm against the CMFB's switch charge
    still reads 2.10 mV, so the vocm-side switch charge in the CMFB and the feedback
    network should be balanced for margin.
 
+Start-up at sf_cold
+   ``signoff run tools/crossed_corners.toml`` found that after a slow supply ramp from
+   an all-zero state the bias stayed off at sf_cold (slow NMOS, fast PMOS, 1.62 V,
+   0 C): ``bias_startup`` read 99.9995 %. With no current in the core, vp sits only
+   a threshold below vdda, and the fast 4/0.5 PMOS of the ready detector already
+   pulled ok high against its long pull-down, which ended the start-up pulse. The
+   detector is now 1/1: the start-up holds until the core carries current, and the
+   cell starts at all eight crossed corners and the three locked ones (``startup``,
+   ``bias``).
+
 Divider leakage
    The vocm divider's top switch (1/0.15 PMOS with the whole supply across it) leaked
    29 nA at ff_hot in power-down. A high-Vt 2/0.35 switch brings the bias cell to
@@ -470,3 +480,25 @@ Logic image shared between parallel runs
 Leakage at the summing nodes in benches
    The default gmin puts about 0.65 pA across each junction on the photodiode, which
    reads as about 0.03 fC a period in the dark. The taps benches set gmin to 1e-15.
+
+Crossed corners
+---------------
+
+``tools/crossed_corners.toml`` runs the short block benches with their rows at the
+crossings of the specification's ranges: slow and hot (ss_hot), fast and cold at low
+supply (ff_cold), fast and hot at low supply (ff_hot_low), passives against transistors
+(ss_cold_rlow, ff_hot_rhigh) and the skewed processes cold at low supply (sf_cold,
+fs_cold). It is run by hand, outside CI. On the schematic, with the comparator
+extracted, it found:
+
+* The bias did not start at sf_cold. Mended, see start-up at sf_cold.
+* OTA gain 57.6 dB at ss_hot and 57.5 dB at ff_hot_low against 60 dB. At 70 C and
+  1.62 V the output cascodes run out of headroom at the ends of the output range.
+  Open.
+* Run-down current at ready 3.7 % off at ss_hot and 3.2 % at ff_hot_rhigh against
+  2 %. The start-up window is timed for the locked corners. Open.
+* Comparator trim range 24.5, 22.3 and 21.3 mV at ss_hot, ss_cold_rlow and fs_cold,
+  the open ``comparator_trim_range`` row at more corners.
+
+Every other row of those benches holds at every crossing.
+
