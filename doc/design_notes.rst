@@ -344,6 +344,14 @@ Trim code from the comparator bench
    forced by the bench's sources, which gives the same draws as the channel. It
    takes about 2.5 CPU-minutes a sample instead of 40 s.
 
+Trim search outside sign-off
+   Rerun by hand with the same header and netlist, the dark bench's trim deck of
+   sample 1 gives code -1 (untrimmed offset 0.91 mV), where the CI run of that deck
+   gave -4 (4.59 mV). Two reruns agree with each other, and two CI runs agree with
+   each other, so the difference lies in how the deck is started, not in chance.
+   The cause is not found yet. The dark conversion uses the code that its own run
+   finds, so the row is judged consistently.
+
 Bias start-up at ss_cold
    The bias took 2.6 us to settle at ss_cold. The kick pulled the PMOS gate and the
    detector released it before the loop carried current, so the core crept up from

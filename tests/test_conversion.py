@@ -78,6 +78,7 @@ def test_trim_deck_runs_the_comparator_inside_the_front_end():
     assert "xdut." not in text and "v(xa.xcomparator.rn)" in text
     assert [line.split()[1] for line in text.splitlines() if line.startswith(("Bip ", "Bin "))] == \
         ["xa.out_p", "xa.out_n"]
+    assert "while pass < 1" in text and "while point < 0" in text
 
 
 def test_trim_deck_without_its_device_fails(tmp_path, monkeypatch):
