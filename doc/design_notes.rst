@@ -347,9 +347,8 @@ Trim code from the comparator bench
 Trim search outside sign-off
    Rerun by hand with the same header and netlist, the dark bench's trim deck of
    sample 1 gives code -1 (untrimmed offset 0.91 mV), where the CI run of that deck
-   gave -4 (4.59 mV). Two reruns agree with each other, and two CI runs agree with
-   each other, so the difference lies in how the deck is started, not in chance.
-   The cause is not found yet. The dark conversion uses the code that its own run
+   gave -4 (4.59 mV). Two reruns by hand, one with an empty environment like CI's,
+   agree with each other. The cause is not found yet. The dark conversion uses the code that its own run
    finds, so the row is judged consistently.
 
 Bias start-up at ss_cold
