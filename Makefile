@@ -49,6 +49,18 @@ check-rtl: build/rtl/control_tb.vvp
 	vvp -n $< | tee build/rtl/control_tb.log
 	@grep -q "^1 passed, 0 failed" build/rtl/control_tb.log
 
+# closed-loop bench on the channel model and the reset test, at 1 and 16 columns
+.PHONY: check-logic check-reset
+check-logic:
+	@mkdir -p build/logic_bench
+	$(PYTHON) -m tyrlux.logic_bench logic | tee build/logic_bench/logic.log
+	@grep -q "^failures = 0$$" build/logic_bench/logic.log
+
+check-reset:
+	@mkdir -p build/logic_bench
+	$(PYTHON) -m tyrlux.logic_bench reset | tee build/logic_bench/reset.log
+	@grep -q "^unknown_outputs = 0$$" build/logic_bench/reset.log
+
 check-python: rtl
 	$(PYTHON) -m pytest -q tests
 
@@ -91,3 +103,12 @@ build/layout/tyrlux_comparator.gds: layout/tyrlux_comparator.tcl
 	rm -rf build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > /dev/null
 	@test -s $@ || { echo "magic wrote no layout for $<"; exit 1; }
+
+# records too long for CI and the datasheet's plots, run by hand
+.PHONY: trim-transfer plots
+trim-transfer: all
+	signoff sim tools/records.toml trim_transfer --corner tt --out build/records/trim
+
+PYTHON_EXE ?= python3
+plots:
+	$(PYTHON) tools/plots.py --python $(PYTHON_EXE)

@@ -95,6 +95,13 @@ let tdelay = 0
 let iavg = 0
 let tfall = 0
 let trise = 0
+let centre = 0
+let wide = 0
+let tries = 0
+let half = 0
+let steps = 0
+let step = 0
+let edge = 0
 
 op
 let tcorner = v(tsense)
@@ -203,20 +210,35 @@ while pass < 2
     let vnow = bit*(code lt 0)
     alter vkn0 dc = $&vnow
 
-    * offset search over +-64 mV, about 0.06 mV resolution
-    let lo = -0.064
-    let hi = 0.064
-    repeat 11
-      let mid = (lo + hi)/2
-      alter vdiff dc = $&mid
-      tran 20p 4.5n
-      let decide = v(xdut.rn)[length(v(xdut.rn))-1] - v(xdut.rp)[length(v(xdut.rp))-1]
-      destroy all
-      if decide > 0
-        let hi = mid
-      else
-        let lo = mid
+    * Offset search to about 0.06 mV: +-64 mV for code 0 and the extremes, +-8 mV for
+    * the codes either side of zero. A trip point at the edge of the narrow window is
+    * searched again over the wide one.
+    let centre = 0
+    let wide = point lt 3
+    let tries = 0
+    while tries < 2
+      let half = 0.008 + 0.056*wide
+      let steps = 8 + 3*wide
+      let lo = centre - half
+      let hi = centre + half
+      let step = 0
+      while step < steps
+        let mid = (lo + hi)/2
+        alter vdiff dc = $&mid
+        tran 20p 4.5n
+        let decide = v(xdut.rn)[length(v(xdut.rn))-1] - v(xdut.rp)[length(v(xdut.rp))-1]
+        destroy all
+        if decide > 0
+          let hi = mid
+        else
+          let lo = mid
+        end
+        let step = step + 1
       end
+      let edge = (lo eq (centre - half)) | (hi eq (centre + half))
+      let tries = tries + 1 + wide + (edge eq 0)
+      let wide = 1
+      let centre = 0
     end
     let offset = 1000*(lo + hi)/2
     if point = 0
@@ -250,6 +272,7 @@ while pass < 2
     echo "offset_untrimmed_mv = $&offset"
     let offset = abs(best_offset)
     echo "offset_trimmed_mv = $&offset"
+    echo "offset_trimmed_signed_mv = $&best_offset"
     echo "trim_code = $&best_code"
     let offset = abs(offset_hi - offset_lo)
     echo "trim_step_mv = $&offset"
@@ -321,19 +344,33 @@ while point < 4
   let tpoint = 70*floor(point/2)
   alter vdd dc = $&vpoint
   option temp = $&tpoint
-  let lo = -0.064
-  let hi = 0.064
-  repeat 11
-    let mid = (lo + hi)/2
-    alter vdiff dc = $&mid
-    tran 20p 4.5n
-    let decide = v(xdut.rn)[length(v(xdut.rn))-1] - v(xdut.rp)[length(v(xdut.rp))-1]
-    destroy all
-    if decide > 0
-      let hi = mid
-    else
-      let lo = mid
+  * +-8 mV around the typical offset, or +-64 mV around zero if that misses
+  let centre = offset_typ/1000
+  let wide = 0
+  let tries = 0
+  while tries < 2
+    let half = 0.008 + 0.056*wide
+    let steps = 8 + 3*wide
+    let lo = centre - half
+    let hi = centre + half
+    let step = 0
+    while step < steps
+      let mid = (lo + hi)/2
+      alter vdiff dc = $&mid
+      tran 20p 4.5n
+      let decide = v(xdut.rn)[length(v(xdut.rn))-1] - v(xdut.rp)[length(v(xdut.rp))-1]
+      destroy all
+      if decide > 0
+        let hi = mid
+      else
+        let lo = mid
+      end
+      let step = step + 1
     end
+    let edge = (lo eq (centre - half)) | (hi eq (centre + half))
+    let tries = tries + 1 + wide + (edge eq 0)
+    let wide = 1
+    let centre = 0
   end
   let offset = 1000*(lo + hi)/2
   let drift = max(drift, abs(offset - offset_typ))

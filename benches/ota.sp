@@ -62,8 +62,12 @@ echo "gain_db = $&worst"
 echo "worst_out_v = $&worst_out"
 echo "worst_gate_cm_shift_v = $&worst_cm"
 
-* bias from the cell at this corner
+* bias from the cell at this corner, and the input offset with the loop closed at zero
+alter vsetp dc = 0
+alter vsetn dc = 0
 op
+let offset_mv = (v(in_p) - v(in_n))*1e3
+echo "offset_mv = $&offset_mv"
 let ibias_ua = i(vm_bias)*1e6
 let vocm_v = v(vocm)
 echo "ibias_ua = $&ibias_ua"

@@ -61,5 +61,11 @@ echo "bias_error_pct = $&bias_error_pct"
 echo "cm_error_mv = $&cm_error_mv"
 echo "bias_ua = $&bias_ua"
 echo "hold_error_mv = $&hold_error_mv"
+
+* waveform for the datasheet's wake-up plot
+set wr_singlescale
+set wr_vecnames
+let bias_current = abs(i(vsense_ota))
+wrdata wakeup.txt bias_current common_mode v(ready) v(vref) v(vocm)
 .endc
 .end

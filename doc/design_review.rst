@@ -162,14 +162,14 @@ fault, how bad it was, what changed, and the test or run that covers it now.
      - Within a frame the photodiode is no longer returned to vref, so the held level
        only has to be steady, not equal to vref. The auto-zero switch of the cell is
        2/0.15 so the cell itself settles in 80 ns.
-     - ``frontend`` (run-down and second auto-zero inside the bench, every corner).
+     - ``model`` front-end frames (run-down and second auto-zero inside the bench, every corner).
    * - H2
      - The held level differs from vref by the charge of the cell's auto-zero switch.
      - major
      - The cell's switch opens two gates after az, before the summing-node switches,
        and has a half-size dummy. With the photodiode parked on the summing nodes the
        offset from vref no longer reaches the taps.
-     - ``frontend`` dark frames.
+     - ``model`` front-end dark frames.
    * - H3
      - The cell is undefined at wake-up unless auto-zero is held from release.
      - major
@@ -193,7 +193,7 @@ fault, how bad it was, what changed, and the test or run that covers it now.
        mode through the equalize pair, as the review of the first landing asked
        ("return the photodiode to that level rather than to vref"), and the drain
        switch to vref holds it outside frames.
-     - ``frontend`` share and dark frames.
+     - ``model`` front-end share and dark frames.
    * - H6
      - The equalize switches' own charge at turn-off leaves the photodiode a few
        millivolts off the held level, which the early tap pays back every period.
@@ -209,13 +209,13 @@ fault, how bad it was, what changed, and the test or run that covers it now.
      - The equalize switches are now long (L = 2.5, over 25 kohm each), since they only
        have to keep the photodiode at the held level.
      - Row ``taps_equalize_leak`` (50 uV across for 10 ns) and the forced 0.1 mV dark
-       frames in ``frontend``.
+       frames in ``model``.
    * - H8
      - Frame entry: the photodiode comes from vref on the drain switch when the first
        window opens, one step of the held level's offset.
      - minor
      - Accepted. It happens once a frame, in both frames alike.
-     - ``frontend`` dark frames.
+     - ``model`` front-end dark frames.
    * - H9
      - The differential loop is slower with the hold capacitors on the summing nodes.
      - minor

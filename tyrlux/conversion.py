@@ -114,15 +114,25 @@ def trim_deck(header, netlist):
     if (duts, inputs, resistors) != (1, 2, 2):
         raise ConversionError(f"{TRIM_DECK}: expected one Xdut and two driven inputs, "
                               f"found {duts}, {inputs} and {resistors}")
-    body = body.replace("xdut.", "xa.xcomparator.")
-    # the code at the corner is all the search needs: no 27 C pass, no drift points
+    body = corner_search(body.replace("xdut.", "xa.xcomparator."))
+    includes = "".join(f".include {ROOT / name}\n" for name in AFE_INCLUDES)
+    return f"{title}, inside the front end\n.include {header}\n.include {netlist}\n{includes}{body}"
+
+
+def corner_search(body):
+    """The comparator bench cut to its search at the corner: no 27 C pass, no drift points."""
     body, passes = re.subn(r"^while pass < 2$", "while pass < 1", body, flags=re.MULTILINE)
     body, points = re.subn(r"^while point < 4$", "while point < 0", body, flags=re.MULTILINE)
     if (passes, points) != (1, 1):
         raise ConversionError(f"{TRIM_DECK}: expected one pass loop and one drift loop, "
                               f"found {passes} and {points}")
-    includes = "".join(f".include {ROOT / name}\n" for name in AFE_INCLUDES)
-    return f"{title}, inside the front end\n.include {header}\n.include {netlist}\n{includes}{body}"
+    return body
+
+
+def comparator_search_deck(header, netlist):
+    """The comparator bench on the comparator alone, searching its code at the corner only."""
+    title, body = TRIM_DECK.read_text().split("\n", 1)
+    return f"{title}, at the corner only\n.include {header}\n.include {netlist}\n{corner_search(body)}"
 
 
 def search_trim(folder, header, netlist):
