@@ -135,8 +135,10 @@ module tyrlux_channel (
                + fixed_diff_fc;
     endfunction
 
+    // summed in the order that the integrator below adds it, so both round alike
     function automatic real frame_charge(input bit difference, input real tau, input real charge);
-        real sum = 0.0;
+        real sum;
+        sum = start_charge();
         for (int k = 0; k < PERIODS; k++) sum += period_charge(difference, k, tau, charge);
         return sum;
     endfunction
@@ -183,8 +185,8 @@ module tyrlux_channel (
     task automatic expected(input real tau, input real charge, output integer total, output integer difference,
                             output bit overflow);
         if (!loaded) $fatal(1, "model parameters: expected() before load()");
-        count(start_charge() + frame_charge(0, tau, charge), 0, total);
-        count(start_charge() + frame_charge(1, tau, charge), 1, difference);
+        count(frame_charge(0, tau, charge), 0, total);
+        count(frame_charge(1, tau, charge), 1, difference);
         overflow = total == 255 || difference == 255;
     endtask
 

@@ -1,46 +1,40 @@
-// Conversion control for the Tyrlux lifetime channel.
+// Conversion control for COLUMNS Tyrlux lifetime channels.
 //
-// After power-down release we hold the integrator in auto-zero, refresh the
-// CMFB and raise ready a fixed 180 cycles later. An accepted start runs one
-// conversion of exactly 930 cycles from a single cycle counter: auto-zero, the
-// total frame, a 256-cycle run-down slot, auto-zero, the difference frame and
-// its slot. In each slot the count and the run-down current stop at the first
-// cycle whose sampled comparator decision shows the integrator has crossed zero.
+// After power-down release we hold the integrators in auto-zero, refresh the
+// CMFB and raise ready a fixed 180 cycles later. One start detector serves
+// every column. An accepted start runs each column's own sequencer through one
+// conversion of exactly 930 cycles: auto-zero, the total frame, a 256-cycle
+// run-down slot, auto-zero, the difference frame and its slot. In each slot a
+// column's count and run-down current stop at the first cycle whose sampled
+// comparator decision shows that column's integrator has crossed zero.
 
 `timescale 1ns / 1ps
 
-module tyrlux_control (
-    input  logic       clk,
-    input  logic       pwr_dn,
-    input  logic       start,
-    input  logic       cmp,
-    output logic       ready,
-    output logic       busy,
-    output logic       done,
-    output logic       overflow,
-    output logic [7:0] code_total,
-    output logic [7:0] code_diff,
-    output logic       az,
-    output logic       win,
-    output logic       eq,
-    output logic       diff,
-    output logic       rd_en,
-    output logic       rd_diff,
-    output logic       cmfb_en,
-    output logic       cmp_en,
-    output logic       excite
+module tyrlux_control #(
+    parameter int COLUMNS = 1
+) (
+    input  logic                 clk,
+    input  logic                 pwr_dn,
+    input  logic                 start,
+    input  logic [COLUMNS-1:0]   cmp,
+    output logic                 ready,
+    output logic                 busy,
+    output logic                 done,
+    output logic [COLUMNS-1:0]   overflow,
+    output logic [COLUMNS*8-1:0] code_total,
+    output logic [COLUMNS*8-1:0] code_diff,
+    output logic [COLUMNS-1:0]   az,
+    output logic [COLUMNS-1:0]   win,
+    output logic [COLUMNS-1:0]   eq,
+    output logic [COLUMNS-1:0]   diff,
+    output logic [COLUMNS-1:0]   rd_en,
+    output logic [COLUMNS-1:0]   rd_diff,
+    output logic [COLUMNS-1:0]   cmfb_en,
+    output logic [COLUMNS-1:0]   cmp_en,
+    output logic [COLUMNS-1:0]   excite
 );
 
-    // conversion schedule, in cycles after the accepted start edge
-    localparam int unsigned FRAME_TOTAL = 9;
-    localparam int unsigned FRAME_DIFF = 473;
-    localparam int unsigned FRAME_CYCLES = 200;
-    localparam int unsigned SLOT_CYCLES = 256;
-    localparam int unsigned LAST_CYCLE = 929;
-    localparam int unsigned SLOT_TOTAL = FRAME_TOTAL + FRAME_CYCLES;
-    localparam int unsigned SLOT_DIFF = FRAME_DIFF + FRAME_CYCLES;
     localparam int unsigned WAKE_CYCLES = 180;
-    localparam int unsigned PERIOD_CYCLES = 5;
 
     // reset release
     // pwr_dn resets at once and is released through two flops, so the
@@ -75,6 +69,72 @@ module tyrlux_control (
         else start_sync <= {start_sync[1:0], start};
 
     assign accept = start_sync[1] & ~start_sync[2] & ready & ~busy;
+
+    // Every column runs the same 930 cycles from the same accept, so the
+    // columns' busy and done flags agree and are merged here.
+    logic [COLUMNS-1:0] column_busy;
+    logic [COLUMNS-1:0] column_done;
+
+    assign busy = |column_busy;
+    assign done = &column_done;
+
+    // columns
+    for (genvar c = 0; c < COLUMNS; c++) begin : column
+        tyrlux_control_column sequencer (
+            .clk(clk),
+            .reset(reset),
+            .accept(accept),
+            .cmp(cmp[c]),
+            .busy(column_busy[c]),
+            .done(column_done[c]),
+            .overflow(overflow[c]),
+            .code_total(code_total[c*8 +: 8]),
+            .code_diff(code_diff[c*8 +: 8]),
+            .az(az[c]),
+            .win(win[c]),
+            .eq(eq[c]),
+            .diff(diff[c]),
+            .rd_en(rd_en[c]),
+            .rd_diff(rd_diff[c]),
+            .cmfb_en(cmfb_en[c]),
+            .cmp_en(cmp_en[c]),
+            .excite(excite[c])
+        );
+    end
+
+endmodule
+
+// One column's sequencer and run-down counter
+module tyrlux_control_column (
+    input  logic       clk,
+    input  logic       reset,
+    input  logic       accept,
+    input  logic       cmp,
+    output logic       busy,
+    output logic       done,
+    output logic       overflow,
+    output logic [7:0] code_total,
+    output logic [7:0] code_diff,
+    output logic       az,
+    output logic       win,
+    output logic       eq,
+    output logic       diff,
+    output logic       rd_en,
+    output logic       rd_diff,
+    output logic       cmfb_en,
+    output logic       cmp_en,
+    output logic       excite
+);
+
+    // conversion schedule, in cycles after the accepted start edge
+    localparam int unsigned FRAME_TOTAL = 9;
+    localparam int unsigned FRAME_DIFF = 473;
+    localparam int unsigned FRAME_CYCLES = 200;
+    localparam int unsigned SLOT_CYCLES = 256;
+    localparam int unsigned LAST_CYCLE = 929;
+    localparam int unsigned SLOT_TOTAL = FRAME_TOTAL + FRAME_CYCLES;
+    localparam int unsigned SLOT_DIFF = FRAME_DIFF + FRAME_CYCLES;
+    localparam int unsigned PERIOD_CYCLES = 5;
 
     // conversion counter
     logic [9:0] cycle;

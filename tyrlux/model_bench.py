@@ -9,6 +9,8 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
+
 from . import codes, conversion, frontend, light, schedule, waveform
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -185,7 +187,7 @@ def write_parameters(path, parameters, title):
 # the model in Icarus
 
 def compile_model(folder, sources=MODEL_SOURCES):
-    image = folder / "sweep.vvp"
+    image = folder.resolve() / "sweep.vvp"
     command = ["iverilog", "-g2012", "-o", str(image)] + [str(ROOT / name) for name in sources]
     process = subprocess.run(command, capture_output=True, text=True)
     if process.returncode != 0:
@@ -217,7 +219,7 @@ def run_sweep(folder, parameter_file, points):
     """Conversions of the model with the control in the loop, at [(tau, charge, scale), ...]."""
     folder.mkdir(parents=True, exist_ok=True)
     image = compile_model(folder)
-    point_file = folder / "points.txt"
+    point_file = folder.resolve() / "points.txt"
     point_file.write_text("".join(f"{tau:.4f} {charge:.4f} {scale:.4f}\n" for tau, charge, scale in points))
     try:
         process = subprocess.run(["vvp", "-n", str(image), f"+params={parameter_file}", f"+points={point_file}"],
@@ -232,6 +234,82 @@ def run_sweep(folder, parameter_file, points):
         if (result["code_total"], result["code_diff"]) != (result["expected_total"], result["expected_diff"]):
             raise ModelError(f"the control's codes differ from the model's own count at {result}")
     return results
+
+
+# the sixteen-column array of models
+
+ARRAY_SOURCES = ("rtl/tyrlux_control.sv", "model/tyrlux_channel.sv", "model/tyrlux_array_sweep.sv")
+ARRAY_COLUMNS = 16
+# Column-to-column spread of the total-frame run-down current (one sigma), from the
+# array_reference bench with mismatch. Each column is calibrated on its own, so
+# the spread only moves where each column's codes fall.
+COLUMN_SPREAD = 0.01
+ARRAY_SEED = 1
+
+ARRAY_LINE = re.compile(r"^point (\d+) (\S+) (\S+) (\S+) (\d+) (\d+) ([01]) (\d+) (\d+)$", re.MULTILINE)
+
+
+def array_scales(columns=ARRAY_COLUMNS, spread=COLUMN_SPREAD, seed=ARRAY_SEED):
+    generator = np.random.default_rng(seed)
+    return [float(value) for value in 1.0 + spread * generator.standard_normal(columns)]
+
+
+def array_conversions(columns=ARRAY_COLUMNS):
+    """Each conversion gives column c the lifetime 5 c steps along the sweep, so that
+    over the whole sweep every column sees every lifetime at both intensities."""
+    count = len(LIFETIMES_NS)
+    return [(charge, [LIFETIMES_NS[(step + 5 * column) % count] for column in range(columns)])
+            for charge in CHARGES_FC for step in range(count)]
+
+
+def parse_array_sweep(text, columns, conversions):
+    points = []
+    for match in ARRAY_LINE.finditer(text):
+        column = int(match.group(1))
+        tau, charge, scale = (float(value) for value in match.group(2, 3, 4))
+        total, difference, overflow, model_total, model_diff = (int(value) for value in match.group(5, 6, 7, 8, 9))
+        points.append({"column": column, "tau": tau, "charge": charge, "scale": scale, "code_total": total,
+                       "code_diff": difference, "overflow": overflow,
+                       "expected_total": model_total, "expected_diff": model_diff})
+    counts = COUNT_LINE.findall(text)
+    expected = columns * conversions
+    if len(counts) != 1 or int(counts[0]) != len(points) or len(points) != expected:
+        raise ModelError(f"array sweep printed {len(points)} points and a count of {counts}, expected {expected}")
+    if sorted({point["column"] for point in points}) != list(range(columns)):
+        raise ModelError("array sweep: a column is missing")
+    return points
+
+
+def run_array_sweep(folder, parameter_file, scales, conversions):
+    folder.mkdir(parents=True, exist_ok=True)
+    image = compile_model(folder, ARRAY_SOURCES)
+    point_file = folder.resolve() / "points.txt"
+    lines = [" ".join(f"{scale:.6f}" for scale in scales)]
+    lines += [f"{charge:.4f} " + " ".join(f"{tau:.4f}" for tau in taus) for charge, taus in conversions]
+    point_file.write_text("\n".join(lines) + "\n")
+    try:
+        process = subprocess.run(["vvp", "-n", str(image), f"+params={parameter_file}", f"+points={point_file}"],
+                                 capture_output=True, text=True, timeout=ICARUS_TIMEOUT_S, cwd=folder)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"the array model ran past {ICARUS_TIMEOUT_S} s") from None
+    (folder / "sweep.log").write_text(process.stdout + process.stderr)
+    if process.returncode != 0 or "FATAL" in process.stdout + process.stderr:
+        raise ModelError(f"the array model stopped: {(process.stdout + process.stderr).strip()[-400:]}")
+    results = parse_array_sweep(process.stdout, len(scales), len(conversions))
+    for result in results:
+        if (result["code_total"], result["code_diff"]) != (result["expected_total"], result["expected_diff"]):
+            raise ModelError(f"the control's codes differ from the model's own count at {result}")
+    return results
+
+
+def array_figures(results):
+    """Worst calibrated error and monotonicity over the columns, each calibrated on its own."""
+    errors, violations = [], 0
+    for column in sorted({item["column"] for item in results}):
+        subset = [item for item in results if item["column"] == column]
+        errors += lifetime_errors(subset).values()
+        violations += monotonic_violations(subset)
+    return {"array_lifetime_error_ps": worst_magnitude(errors), "array_monotonic_violations": violations}
 
 
 # figures
@@ -341,8 +419,11 @@ def main():
         scaled = run_sweep(work / "review_scale", ideal_file, scaled_points)
         low = run_sweep(work / "review_low", parameter_file, low_points)
 
+        array = run_array_sweep(work / "array", parameter_file, array_scales(), array_conversions())
+
         figures = model_figures(results)
         figures.update(review_figures(scaled, low))
+        figures.update(array_figures(array))
         figures.update(frontend.figures(frames))
         print_figures({f"parameter_{name}": value for name, value in parameters.items()})
         print_figures(figures)
