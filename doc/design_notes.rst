@@ -509,3 +509,28 @@ extracted, it found:
 
 Every other row of those benches holds at every crossing.
 
+
+Model and control logic
+-----------------------
+
+Start edge at the end of a conversion
+   The first logic bench read the control's expected state on the same rising edge
+   that updates it, so a start meant for cycle 927 went out in cycle 928 and was then
+   accepted two edges after busy fell, as the synchronizer allows. It showed as a
+   false "start during a conversion was taken". The bench now reads its reference
+   1 ns after each edge. A start edge in cycle 927 or earlier is dropped, and one in
+   cycle 928 or later starts the next conversion.
+
+Model codes against the model's own count
+   The model's integrator adds the auto-zero remainder first and then each period's
+   charge, while its expected codes first summed the frame and then added the
+   remainder. With a nonzero remainder the two could round apart by one LSB at a
+   threshold. Both now sum in the same order.
+
+Front-end frames in the model bench
+   The model's characterisation needs the same total and difference frames that the
+   front-end rows are judged on, so the front-end bench's four runs (20 and 10 fC,
+   dark, and dark with 0.1 mV forced) now run inside ``model``, which prints the
+   front-end figures beside the model's. Starting those runs from an operating point
+   instead of power-down would save 1.5 us a run, but the total frame then read a
+   twentieth of its charge (schematic, tt), so they still start from power-down.
