@@ -534,3 +534,18 @@ Front-end frames in the model bench
    front-end figures beside the model's. Starting those runs from an operating point
    instead of power-down would save 1.5 us a run, but the total frame then read a
    twentieth of its charge (schematic, tt), so they still start from power-down.
+
+Model against transistors at ss_cold
+   ``agreement`` (3 ns, 20 fC, schematic with the extracted comparator) reads
+   code_diff 147 on transistors and 149 on the model at ss_cold, at the 2 LSB limit,
+   against 1 LSB at tt and 0 at ff_hot (runs by hand with ``signoff sim``). The
+   model's code_total is one count high there too, so the model carries slightly more
+   charge a frame, or removes slightly less a run-down cycle, than the conversion.
+   The run-down bench holds the summing nodes at 0.65 V with bench sources, while in
+   a conversion they sit at the held common mode. This is the first place to look
+   if the row moves.
+
+Comparator searches in the command benches
+   The trim search inside the whole front end took about 190 s a sample, most of it
+   in the offsets at code 0 and at the extremes, which the dark conversion and the
+   model do not use. Their searches now stop at the code and its residual offset.

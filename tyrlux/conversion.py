@@ -120,12 +120,22 @@ def trim_deck(header, netlist):
 
 
 def corner_search(body):
-    """The comparator bench cut to its search at the corner: no 27 C pass, no drift points."""
-    body, passes = re.subn(r"^while pass < 2$", "while pass < 1", body, flags=re.MULTILINE)
-    body, points = re.subn(r"^while point < 4$", "while point < 0", body, flags=re.MULTILINE)
-    if (passes, points) != (1, 1):
-        raise ConversionError(f"{TRIM_DECK}: expected one pass loop and one drift loop, "
-                              f"found {passes} and {points}")
+    """The comparator bench cut to its code search at the corner.
+
+    No 27 C pass and no drift points, and no offsets at code 0 and the extremes,
+    so the untrimmed offset, step and range lines go too.
+    """
+    cuts = ((r"^while pass < 2$", "while pass < 1"),
+            (r"^while point < 4$", "while point < 0"),
+            (r"^  let point = 3\*pass$", "  let point = 3"),
+            (r'^    echo "(offset_untrimmed|trim_step|trim_range)_mv = \$&offset"$', ""))
+    counts = []
+    for pattern, replacement in cuts:
+        body, count = re.subn(pattern, replacement, body, flags=re.MULTILINE)
+        counts.append(count)
+    if counts != [1, 1, 1, 3]:
+        raise ConversionError(f"{TRIM_DECK}: the pass loop, drift loop, first point and range lines "
+                              f"were found {counts} times, expected [1, 1, 1, 3]")
     return body
 
 
