@@ -112,3 +112,8 @@ trim-transfer: all
 PYTHON_EXE ?= python3
 plots:
 	$(PYTHON) tools/plots.py --python $(PYTHON_EXE)
+
+# control logic through the stock OpenROAD flow, at 1 and 16 columns
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run_flow.py --work build/flow

@@ -242,10 +242,19 @@ module tyrlux_control_column (
             in_slot <= in_slot_next;
         end
 
-    // the cycle after this one, for the falling-edge enables
+    // The cycle after this one, for the falling-edge enables. It is decoded a
+    // cycle ahead and registered on the rising edge, because decoding it from
+    // cycle within half a period missed setup at the slow corner.
     logic in_frame_after, in_slot_after;
-    assign in_frame_after = busy && frame_cycle(cycle + 10'd1);
-    assign in_slot_after = busy && slot_cycle(cycle + 10'd1);
+
+    always_ff @(posedge clk or posedge reset)
+        if (reset) begin
+            in_frame_after <= 1'b0;
+            in_slot_after <= 1'b0;
+        end else begin
+            in_frame_after <= busy_next && frame_cycle(cycle_next + 10'd1);
+            in_slot_after <= busy_next && slot_cycle(cycle_next + 10'd1);
+        end
 
     logic counting_after;
     assign counting_after = in_slot_after && (running || !in_slot);
