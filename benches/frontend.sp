@@ -1,7 +1,6 @@
-* Tyrlux front end: one total and one difference frame with the charge of every tap path
+* Tyrlux front end: pairs of total and difference frames with the charge of every tap path
 .include $ROOT/netlist/tyrlux_integrator.spice
 .include $ROOT/build/stimulus/frontend_3ns_20fc.spice
-.param forced=0
 
 xbias pwr_dn ibias_ota ibias_cmfb ibias_hold vref vocm vdda 0 tyrlux_bias
 xtaps pd tap_e tap_l tap_ref win eq diff boundary pwr_dn vdda 0 tyrlux_taps
@@ -12,17 +11,16 @@ xrundown iref sum_e sum_l vref rd_en rd_diff pwr_dn vdda 0 tyrlux_rundown
 xcomparator out_p out_n clk low cmp low low low low low low low low low low pwr_dn vdda 0 tyrlux_comparator
 
 * bench ammeters in the early, late and drain paths; the late path can carry a
-* forced difference between the summing nodes
+* forced difference between the summing nodes, from the controls
 vtap_e sum_e tap_e 0
 vtap_l sum_l_force tap_l 0
-vforce sum_l_force sum_l {forced}
 vtap_ref vref tap_ref 0
 
 * photodiode, 50 um x 50 um n-well, and its light
 vvdda vdda 0 {vdd}
 dpd 0 pd sky130_fd_pr__model__parasitic__diode_ps2nw area=2500 pj=200
 xcontrols pd 0 az_source win_source eq_source diff_source rd_en_source rd_diff_source
-+ cmfb_en_source boundary_source frontend_controls
++ cmfb_en_source boundary_source sum_l_force sum_l frontend_controls
 
 * controls through the logic's 1 kohm drivers, boundary and clock through 50 ohm
 raz az_source az 1k

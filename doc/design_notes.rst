@@ -549,3 +549,13 @@ Comparator searches in the command benches
    The trim search inside the whole front end took about 190 s a sample, most of it
    in the offsets at code 0 and at the extremes, which the dark conversion and the
    model do not use. Their searches now stop at the code and its residual offset.
+
+Run-down between the front-end frames
+   Leaving out the run-down between the total and the difference frame of the
+   front-end bench, so that auto-zero resets the integrator from 0.67 V instead of
+   from near zero, moved the front-end centroid at tt from +0.644 to +0.816 ns, the
+   10 fC shift from 4 to 57 ps, and the model's code_diff at 3 ns by three counts
+   (``model`` and ``agreement`` at tt, schematic, by hand). Auto-zero does not reset
+   everything that a full-scale output leaves behind, so the bench keeps the
+   run-down, as a conversion has it. The front-end runs now hold a dark pair and then
+   a lit pair each, which saves one wake-up a run.

@@ -7,8 +7,15 @@ A second reading of the plan added R8, and a review of the first landed channel 
 netlists, benches and extra runs) added R9 to R14. The change that followed from R10,
 the summing-node common-mode hold, was reviewed twice before it was built, each time
 by a reviewer who got only the specification and the written change
-(``doc/common_mode_hold.rst``); their findings are H1 to H9. The table keeps each
-fault, how bad it was, what changed, and the test or run that covers it now.
+(``doc/common_mode_hold.rst``); their findings are H1 to H9. The sixteen-column
+array was reviewed the same way before it was built, from the specification and its
+written plan (``doc/array.rst``), together with two changes already built in the
+single channel without such a review, the vocm buffer and the shorter boundary path.
+That reviewer reported three faults, A1 to A3, and none that it could show in the
+two built changes. It noted that the written description of the vocm buffer does not
+say which drain is the output (it is the drain of the PMOS load that is not
+diode-connected, tied to the pair's second gate). The table keeps each fault, how bad it was, what changed, and the
+test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -221,3 +228,35 @@ fault, how bad it was, what changed, and the test or run that covers it now.
      - minor
      - The OTA tail is twice as wide.
      - Row ``loop_phase_margin`` and ``dm_unity_mhz`` in ``loop``.
+   * - A1
+     - Shared run-down gate lines carrying the gates of 80 units (16 columns x 5,
+       L = 20 um) charge from one 1 uA diode: the slew alone takes about 6 us, far
+       past ready at 1.8 us. The core's NMOS line would carry 48 large mirror gates the
+       same way.
+     - blocker
+     - The shared parts hand each column currents. A PMOS copy line with sixteen
+       small gates gives each column 1 uA of run-down reference and 2.5 uA of bias,
+       and each column rebuilds its own lines with the single channel's devices, so
+       each line carries one column's gates.
+     - ``array_reference`` (every corner, mismatch samples): run-down and bias error
+       of the worst column at ready.
+   * - A2
+     - One vocm buffer (2.5 uA tail, 1 pF) for sixteen columns slews too slowly at
+       wake-up, and the lockstep kicks of sixteen CMFBs bring back the drift that the
+       buffer was built to remove. vref's drive was not stated.
+     - major
+     - A vocm buffer and a vref follower in every column, each with the single
+       channel's sizes, driven from the shared core.
+     - ``array_reference``: vocm and vref at ready, and the droop of vref when the
+       columns' run-downs stop at different times.
+   * - A3
+     - No conversion of the array runs in CI, and a whole sixteen-column conversion
+       on transistors would take hours.
+     - major
+     - Accepted as the plan states it. The shared parts are judged with all sixteen
+       columns' loads on transistors in CI, the sweep over lifetime and intensity runs
+       on the model of sixteen columns in CI, and a two-column conversion on
+       transistors is a make target whose result the README records.
+     - ``array_reference``, ``array_power`` and the ``model`` bench's array rows in
+       CI, and ``make array2`` by hand.
+

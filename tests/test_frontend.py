@@ -114,9 +114,28 @@ def test_garbled_waveform_fails(tmp_path):
 
 
 def test_controls_follow_the_plan():
-    times = frontend.plan(3.0, 20.0)
-    assert times["difference"] - times["autozero"] == 80.0
-    assert times["rundown_cycles"] == 200
-    assert frontend.plan(3.0, 0.0)["rundown_cycles"] == 0
-    text = frontend.controls(3.0, 20.0)
+    times = frontend.plan(3.0, frontend.CHARACTERISATION_RUN)
+    dark, lit = times["pairs"]
+    assert lit["difference"] - lit["autozero"] == 80.0
+    assert lit["rundown_cycles"] == 200 and dark["rundown_cycles"] == 0
+    # the lit pair starts 10 idle and 8 auto-zero cycles after the dark difference frame
+    assert lit["total"] - (dark["difference"] + frontend.FRAME + frontend.CYCLE) == 180.0
+    assert times["stop"] == lit["difference"] + frontend.FRAME + frontend.CYCLE
+    text = frontend.controls(3.0, frontend.CHARACTERISATION_RUN)
     assert text.count("xframe") == 2 and "vrd_en rd_en_source" in text
+    assert "light_charge=20f" in text
+
+
+def test_forced_difference_steps_before_its_pair():
+    times = frontend.plan(3.0, frontend.EXTRA_RUN)
+    text = frontend.controls(3.0, frontend.EXTRA_RUN)
+    line = next(line for line in text.splitlines() if line.startswith("vforce "))
+    values = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()[1::2]]
+    assert values[0] == pytest.approx(frontend.FORCED_V) and values[-1] == 0.0
+    step = float(line.split("pwl(")[1].split()[4].rstrip("n"))
+    assert times["pairs"][1]["start"] - 0.1 < step < times["pairs"][1]["total"]
+
+
+def test_only_the_last_pair_may_be_lit():
+    with pytest.raises(frontend.BenchError):
+        frontend.plan(3.0, ((20.0, 0.0), (0.0, 0.0)))

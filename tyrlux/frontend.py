@@ -1,20 +1,18 @@
-"""Front-end bench: tap charges, light share, centroid and constant charge of two frames.
+"""Front-end frames driven by the bench: tap charges, light share, centroid and constant charge.
 
-The bench drives the controls itself, on the logic's timing within a frame,
-so one total frame, a run-down and one difference frame take about 7 us
-instead of a whole conversion. Runs at 20 and 10 fC give the share of the
-light in the taps and the front-end centroid, and dark runs with and without
-a forced summing-node difference give the constant charge a period.
+The bench drives the controls itself, on the logic's timing within a frame, so
+a pair of one total frame, its run-down and one difference frame takes about
+5 us instead of a whole conversion. Each run holds a dark pair and then a lit
+one. Pairs at 20 and 10 fC give the share of the light in the taps and the
+front-end centroid, and dark pairs with and without a forced summing-node
+difference give the constant charge a period.
 """
 
 import argparse
 import io
-import math
-import os
 import pathlib
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -24,17 +22,16 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "frontend.sp"
 STIMULUS_LINE = re.compile(r"^\.include \$ROOT/build/stimulus/frontend_\S+\.spice$", re.MULTILINE)
 TRAN_LINE = re.compile(r"^tran 0\.1n \S+ 0 1n$", re.MULTILINE)
-FORCED_LINE = re.compile(r"^\.param forced=0$", re.MULTILINE)
 TIMEOUT_S = 1800
 
 TAU_NS = 3.0
 LIGHT_FC = (20.0, 10.0)
 FORCED_V = 1e-4
-LSB_FC = 4.0
 
 CYCLE = schedule.CLOCK_PERIOD_NS
 PERIOD = schedule.PERIOD_CYCLES * CYCLE
 FRAME = schedule.PERIODS * PERIOD
+LSB_FC = 4.0
 FIRST_PERIOD_NS = 1505.0
 AUTOZERO_CYCLES = 8
 SLOT_IDLE_CYCLES = 10
@@ -49,79 +46,117 @@ def window_charge_fc(tau_ns, charge_fc):
     return charge_fc * float(light.cumulative(light.WINDOW_NS, tau_ns) - light.cumulative(0.0, tau_ns))
 
 
-def plan(tau_ns, charge_fc):
-    """Frame starts, run-down slot and stop time of one run, in ns.
+def plan(tau_ns, pairs):
+    """Frame starts and run-down slot of each (charge, forced) pair of one run, and its stop, in ns.
 
-    The run-down lasts the whole number of cycles that the total frame's
-    window light takes at 4 fC a cycle, so the difference frame starts from
-    about the same state as after a real count.
+    After each total frame the run-down lasts the whole number of cycles that the
+    frame's window light takes at 4 fC a cycle, so the difference frame starts
+    from about the same state as after a real count. A later pair follows the
+    idle cycles and an auto-zero, with no run-down of the difference frame before
+    it, so only a dark pair may come first.
     """
+    if any(charge > 0 for charge, _ in pairs[:-1]):
+        raise BenchError("only the last pair of a run may be lit")
+    times = []
     total = FIRST_PERIOD_NS
-    rundown_cycles = round(schedule.PERIODS * window_charge_fc(tau_ns, charge_fc) / LSB_FC)
-    rundown = total + FRAME + CYCLE
-    autozero = rundown + (rundown_cycles + SLOT_IDLE_CYCLES) * CYCLE
-    difference = autozero + AUTOZERO_CYCLES * CYCLE
-    return {"total": total, "difference": difference, "rundown": rundown,
-            "rundown_cycles": rundown_cycles, "autozero": autozero, "stop": difference + FRAME + CYCLE}
+    for charge, forced in pairs:
+        rundown_cycles = round(schedule.PERIODS * window_charge_fc(tau_ns, charge) / LSB_FC)
+        rundown = total + FRAME + CYCLE
+        autozero = rundown + (rundown_cycles + SLOT_IDLE_CYCLES) * CYCLE
+        difference = autozero + AUTOZERO_CYCLES * CYCLE
+        times.append({"charge": charge, "forced": forced, "start": total - AUTOZERO_CYCLES * CYCLE,
+                      "total": total, "difference": difference, "rundown": rundown,
+                      "rundown_cycles": rundown_cycles, "autozero": autozero})
+        total = difference + FRAME + CYCLE + (SLOT_IDLE_CYCLES + AUTOZERO_CYCLES) * CYCLE
+    times[0]["start"] = 0.0
+    return {"pairs": times, "stop": times[-1]["difference"] + FRAME + CYCLE}
 
 
-def controls(tau_ns, charge_fc):
-    """The bench's control and light subcircuit for one run."""
-    times = plan(tau_ns, charge_fc)
-    starts = [times["total"], times["difference"]]
+def controls(tau_ns, pairs):
+    """The bench's control, light and forced-difference subcircuit for one run."""
+    times = plan(tau_ns, pairs)
+    stop = times["stop"]
     edge = schedule.EDGE_NS
 
     def pulses(intervals):
+        merged = []
+        for begin, end in sorted(intervals):
+            if merged and begin <= merged[-1][1] + edge:
+                merged[-1] = (merged[-1][0], max(merged[-1][1], end))
+            else:
+                merged.append((begin, end))
         points_t, points_v = [0.0], [0.0]
-        for begin, end in intervals:
-            points_t += [begin - edge / 2, begin + edge / 2, end - edge / 2, end + edge / 2]
-            points_v += [0.0, 1.0, 1.0, 0.0]
+        for begin, end in merged:
+            if begin <= edge:
+                points_v[0] = 1.0
+            else:
+                points_t += [begin - edge / 2, begin + edge / 2]
+                points_v += [0.0, 1.0]
+            points_t += [end - edge / 2, end + edge / 2]
+            points_v += [1.0, 0.0]
         return points_t, points_v
 
+    starts = [start for pair in times["pairs"] for start in (pair["total"], pair["difference"])]
     periods = [start + k * PERIOD for start in starts for k in range(schedule.PERIODS)]
-    windows = [(t, t + light.WINDOW_NS) for t in periods]
-    equalize = [(t + light.WINDOW_NS, t + PERIOD) for t in periods]
-    count_end = times["rundown"] + times["rundown_cycles"] * CYCLE
-    signals = {
-        "az": [(0.0, times["total"]), (times["autozero"], times["difference"])],
-        "win": windows,
-        "eq": equalize,
-        "diff": [(times["autozero"], times["stop"] + CYCLE)],
-        "rd_en": [(times["rundown"], count_end)] if times["rundown_cycles"] else [],
-        "rd_diff": [(times["autozero"], times["stop"] + CYCLE)],
-        "cmfb_en": [(0.0, times["total"]), (count_end, times["difference"])],
-    }
-    lines = [f"* front-end bench controls, {tau_ns:g} ns and {charge_fc:g} fC a pulse",
+    signals = {name: [] for name in ("az", "win", "eq", "diff", "rd_en", "rd_diff", "cmfb_en")}
+    signals["win"] = [(t, t + light.WINDOW_NS) for t in periods]
+    signals["eq"] = [(t + light.WINDOW_NS, t + PERIOD) for t in periods]
+    for pair in times["pairs"]:
+        count_end = pair["rundown"] + pair["rundown_cycles"] * CYCLE
+        difference_end = pair["difference"] + FRAME + CYCLE
+        signals["az"] += [(pair["start"], pair["total"]), (pair["autozero"], pair["difference"])]
+        signals["diff"].append((pair["autozero"], difference_end))
+        signals["rd_diff"].append((pair["autozero"], difference_end))
+        if pair["rundown_cycles"]:
+            signals["rd_en"].append((pair["rundown"], count_end))
+        signals["cmfb_en"] += [(pair["start"], pair["total"]), (count_end, pair["difference"])]
+    # the idle cycles between pairs refresh the CMFB too, as after a count
+    for before, after in zip(times["pairs"], times["pairs"][1:]):
+        signals["cmfb_en"].append((before["difference"] + FRAME + CYCLE, after["start"]))
+
+    lit = [pair for pair in times["pairs"] if pair["charge"] > 0]
+    charge_fc = lit[0]["charge"] if lit else 0.0
+    lines = [f"* front-end bench controls, {tau_ns:g} ns, pairs (fC, V forced) "
+             + ", ".join(f"({charge:g}, {forced:g})" for charge, forced in pairs),
              "* written by tyrlux.frontend"]
     text = "\n".join(lines) + "\n"
     stream = io.StringIO()
     stimulus.write_light(stream, tau_ns, charge_fc)
     text += stream.getvalue()
     names = " ".join(f"{name}_source" for name in signals)
-    text += f".subckt frontend_controls pd ground {names} boundary_source\n"
-    text += stimulus.light_frames(charge_fc, starts)
+    text += f".subckt frontend_controls pd ground {names} boundary_source force_p force_n\n"
+    text += stimulus.light_frames(charge_fc, [start for pair in lit for start in (pair["total"], pair["difference"])])
     for name, intervals in signals.items():
         text += stimulus.pwl(f"v{name}", f"{name}_source", "ground", *pulses(intervals))
     text += stimulus.pwl("vboundary", "boundary_source", "ground", *stimulus.boundary(1.0, starts))
+
+    # forced difference of each pair, stepped in the auto-zero before the pair
+    force_t, force_v = [0.0], [pairs[0][1]]
+    for pair in times["pairs"][1:]:
+        force_t += [pair["start"] - edge / 2, pair["start"] + edge / 2]
+        force_v += [force_v[-1], pair["forced"]]
+    force_t.append(stop + CYCLE)
+    force_v.append(force_v[-1])
+    text += "vforce force_p force_n pwl(" + " ".join(f"{t:.4f}n {v:g}" for t, v in zip(force_t, force_v)) + ")\n"
     text += ".ends frontend_controls\n"
     return text
 
 
-def write_deck(folder, tau_ns, charge_fc, forced_v, header, netlist):
+def write_deck(folder, tau_ns, pairs, header, netlist):
     folder.mkdir(parents=True, exist_ok=True)
     control_file = folder / "controls.spice"
-    control_file.write_text(controls(tau_ns, charge_fc))
+    control_file.write_text(controls(tau_ns, pairs))
     text = DECK.read_text()
     for pattern, replacement in ((STIMULUS_LINE, f".include {control_file}"),
-                                 (TRAN_LINE, f"tran 0.1n {plan(tau_ns, charge_fc)['stop']:g}n 0 1n"),
-                                 (FORCED_LINE, f".param forced={forced_v:g}")):
+                                 (TRAN_LINE, f"tran 0.1n {plan(tau_ns, pairs)['stop']:g}n 0 1n")):
         text, count = pattern.subn(replacement, text)
         if count != 1:
             raise BenchError(f"{DECK}: expected one line matching {pattern.pattern}, found {count}")
     text = text.replace("$ROOT", str(ROOT))
     title, body = text.split("\n", 1)
     deck = folder / "run.sp"
-    deck.write_text(f"{title} ({tau_ns:g} ns, {charge_fc:g} fC, {forced_v * 1e3:g} mV forced)\n"
+    described = ", ".join(f"{charge:g} fC {forced * 1e3:g} mV forced" for charge, forced in pairs)
+    deck.write_text(f"{title} ({tau_ns:g} ns; {described})\n"
                     f".include {header}\n.include {netlist}\n{body}")
     return deck
 
@@ -198,42 +233,32 @@ def figures(results, tau_ns=TAU_NS):
     return values
 
 
+# The dark pair leads each run, so no run-down of a lit difference frame is
+# needed before the next pair. The first run is the model's characterisation.
+CHARACTERISATION_RUN = ((0.0, 0.0), (LIGHT_FC[0], 0.0))
+EXTRA_RUN = ((0.0, FORCED_V), (LIGHT_FC[1], 0.0))
+
+
 def runs():
-    return [(charge, 0.0) for charge in LIGHT_FC] + [(0.0, 0.0), (0.0, FORCED_V)]
+    return [CHARACTERISATION_RUN, EXTRA_RUN]
+
+
+def frames_of(files):
+    results = {}
+    for pairs, path in files.items():
+        times = plan(TAU_NS, pairs)
+        columns = waveform.read(path, times["stop"] - CYCLE)
+        for pair in times["pairs"]:
+            results[(pair["charge"], pair["forced"])] = (frame_figures(columns, pair["total"]),
+                                                         frame_figures(columns, pair["difference"]))
+    return results
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--controls", help="only write the controls of a 20 fC run to this file")
+    parser = argparse.ArgumentParser(description="Write the front-end bench's controls of its first run")
+    parser.add_argument("--controls", required=True, help="the file to write")
     args = parser.parse_args(argv)
-    if args.controls:
-        pathlib.Path(args.controls).write_text(controls(TAU_NS, LIGHT_FC[0]))
-        return 0
-    try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        work = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"frontend: {missing.args[0]} is not set; run this from signoff", file=sys.stderr)
-        return 1
-    try:
-        decks = {key: write_deck(work / f"run_{key[0]:g}fc_{key[1] * 1e3:g}mv", TAU_NS, *key, header, netlist)
-                 for key in runs()}
-        with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-            files = dict(zip(decks, pool.map(run_one, decks.values())))
-        results = {}
-        for key, path in files.items():
-            times = plan(TAU_NS, key[0])
-            columns = waveform.read(path, times["stop"] - CYCLE)
-            results[key] = (frame_figures(columns, times["total"]), frame_figures(columns, times["difference"]))
-        values = figures(results)
-    except (BenchError, conversion.ConversionError, waveform.WaveformError, OSError, KeyError) as error:
-        print(f"frontend: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        if not math.isfinite(value):
-            print(f"frontend: {name} is not a number", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
+    pathlib.Path(args.controls).write_text(controls(TAU_NS, CHARACTERISATION_RUN))
     return 0
 
 

@@ -35,8 +35,6 @@ CHECKED_NS = (2.0, 3.0, 4.0)
 RUNDOWN_SCALES = (0.9, 0.95, 1.0, 1.05, 1.1)
 LOW_CHARGES_FC = (9.5, 9.75, 10.0, 10.25, 10.5)
 
-# the characterisation's front-end runs: lit and dark, no forced difference
-CHARACTERISATION_RUNS = ((20.0, 0.0), (0.0, 0.0))
 
 
 class ModelError(RuntimeError):
@@ -99,7 +97,7 @@ def solve_delay(charge_fc, tau_ns, share, target_fc):
     return (low + high) / 2
 
 
-def frontend_parameters(results, tau_ns=frontend.TAU_NS, charge_fc=CHARACTERISATION_RUNS[0][0]):
+def frontend_parameters(results, tau_ns=frontend.TAU_NS, charge_fc=frontend.LIGHT_FC[0]):
     """Shares, delay and fixed charge from {(charge, forced): (total, difference)} frame figures."""
     lit_total, lit_diff = results[(charge_fc, 0.0)]
     dark_total, dark_diff = results[(0.0, 0.0)]
@@ -120,12 +118,7 @@ def frontend_parameters(results, tau_ns=frontend.TAU_NS, charge_fc=CHARACTERISAT
     }
 
 
-def run_frontend(deck):
-    frontend.run_one(deck)
-    return deck
-
-
-def characterise(work, header, netlist, frontend_runs=CHARACTERISATION_RUNS, extra=None):
+def characterise(work, header, netlist, frontend_runs=(frontend.CHARACTERISATION_RUN,), extra=None):
     """Block parameters at this corner, and the front-end frame figures.
 
     extra: more jobs (name: callable) to run beside the block benches, such as a
@@ -139,10 +132,10 @@ def characterise(work, header, netlist, frontend_runs=CHARACTERISATION_RUNS, ext
                                              conversion.comparator_search_deck(header, netlist)),
                        ("offset_trimmed_signed_mv", "delay_ns")),
     }
-    for key in frontend_runs:
-        folder = work / f"frontend_{key[0]:g}fc_{key[1] * 1e3:g}mv"
-        deck = frontend.write_deck(folder, frontend.TAU_NS, *key, header, netlist)
-        jobs[key] = (run_frontend, deck)
+    for pairs in frontend_runs:
+        name = "_".join(f"{charge:g}fc{forced * 1e3:g}mv" for charge, forced in pairs)
+        jobs[pairs] = (frontend.run_one, frontend.write_deck(work / f"frontend_{name}", frontend.TAU_NS, pairs,
+                                                         header, netlist))
     for name, call in (extra or {}).items():
         jobs[name] = (call,)
 
@@ -150,13 +143,7 @@ def characterise(work, header, netlist, frontend_runs=CHARACTERISATION_RUNS, ext
         futures = {name: pool.submit(job[0], *job[1:]) for name, job in jobs.items()}
         done = {name: future.result() for name, future in futures.items()}
 
-    frames = {}
-    for key in frontend_runs:
-        times = frontend.plan(frontend.TAU_NS, key[0])
-        columns = waveform.read(done[key].parent / "frontend.txt", times["stop"] - frontend.CYCLE)
-        frames[key] = (frontend.frame_figures(columns, times["total"]),
-                       frontend.frame_figures(columns, times["difference"]))
-
+    frames = frontend.frames_of({pairs: done[pairs] for pairs in frontend_runs})
     parameters = {
         "cf_ff": CF_FF,
         "csum_ff": CSUM_FF,
