@@ -348,8 +348,11 @@ Trim search outside sign-off
    Rerun by hand with the same header and netlist, the dark bench's trim deck of
    sample 1 gives code -1 (untrimmed offset 0.91 mV), where the CI run of that deck
    gave -4 (4.59 mV). Two reruns by hand, one with an empty environment like CI's,
-   agree with each other. The cause is not found yet. The dark conversion uses the code that its own run
-   finds, so the row is judged consistently.
+   agree with each other. Run again through ``signoff sim`` (darkconversion at tt,
+   both samples), the search gives -4 for sample 1 and -1 for sample 2, so sample 1
+   agrees with CI, and the by-hand reruns most likely carried the second sample's
+   seed. The dark conversion uses the code that its own run finds, so the row is
+   judged consistently either way.
 
 Bias start-up at ss_cold
    The bias took 2.6 us to settle at ss_cold. The kick pulled the PMOS gate and the

@@ -40,11 +40,16 @@ def _inline(text):
     return INCLUDE_LINE.sub(expand, text).replace("$ROOT", str(ROOT))
 
 
-def write_deck(folder, tau_ns, charge_fc, header, netlist, trim_code=0):
+TRAN_LINE = re.compile(r"^tran 0\.1n 11\.485u 0 2n$", re.MULTILINE)
+POWER_LINES = re.compile(r"^\* active power from the accepted start to done\n(.*\n){3}", re.MULTILINE)
+
+
+def write_deck(folder, tau_ns, charge_fc, header, netlist, trim_code=0, stop_ns=None):
     """The channel deck with this run's light, trim code, models and cells.
 
     Each run gets its own copy of the logic's Icarus image, because runs
-    that share one file interfere when they load it at the same time.
+    that share one file interfere when they load it at the same time. A run
+    with stop_ns ends there, before done, without the power measurement.
     """
     folder.mkdir(parents=True, exist_ok=True)
     light_file = folder / "light.spice"
@@ -57,6 +62,12 @@ def write_deck(folder, tau_ns, charge_fc, header, netlist, trim_code=0):
     text, count = TRIM_LINE.subn(f".param trim_code={int(trim_code)}", text)
     if count != 1:
         raise ConversionError(f"{DECK}: expected one trim code line, found {count}")
+    if stop_ns is not None:
+        text, tran = TRAN_LINE.subn(f"tran 0.1n {stop_ns:g}n 0 2n", text)
+        text, power = POWER_LINES.subn("", text)
+        if (tran, power) != (1, 1):
+            raise ConversionError(f"{DECK}: expected one tran line and one power measurement, "
+                                  f"found {tran} and {power}")
     shutil.copy(ROOT / LOGIC_IMAGE, folder / "control.vvp")
     title, body = text.split("\n", 1)
     body = _inline(body).replace(str(ROOT / LOGIC_IMAGE), "control.vvp")
@@ -157,11 +168,12 @@ def search_trim(folder, header, netlist):
     return int(found[0])
 
 
-def run_one(deck):
+def run_one(deck, until_ns=None):
+    """Codes at the end of a run; a run to the end of the conversion must show done."""
     folder = deck.parent
     run_ngspice(deck)
-    result = waveform.read_codes(folder / "codes.txt", schedule.done_ns())
-    if not result["done"]:
+    result = waveform.read_codes(folder / "codes.txt", until_ns or schedule.done_ns())
+    if until_ns is None and not result["done"]:
         raise ConversionError(f"done is low at the end of the run in {folder}")
     return result
 
