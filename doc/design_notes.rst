@@ -562,3 +562,13 @@ Run-down between the front-end frames
    everything that a full-scale output leaves behind, so the bench keeps the
    run-down, as a conversion has it. The front-end runs now hold a dark pair and then
    a lit pair each, which saves one wake-up a run.
+
+Setup at the slow corner in the flow
+   The falling-edge enables of the comparator and CMFB clocks decoded the next
+   cycle from the cycle counter within half a period. At the flow's slow corner
+   (ss, -40 C, 1.60 V) that logic took 4.8 to 6 ns against about 4.3 ns, and setup
+   missed by 0.23 ns at one column and 1.44 ns at sixteen (``flow``). The look-ahead
+   is now decoded from the next cycle's count and registered on the rising edge, so
+   the falling-edge flops see two gates, and both sizes close with about 1.4 ns to
+   spare. The platform's adder cells had turned the decode into half-adder chains
+   that cost another 0.2 to 0.9 ns, so the flow maps the incrementers with ABC.
