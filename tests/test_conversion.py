@@ -87,3 +87,34 @@ def test_trim_deck_without_its_device_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(conversion, "TRIM_DECK", bench)
     with pytest.raises(conversion.ConversionError):
         conversion.trim_deck("h", "n")
+
+
+def test_core_slots_limit_concurrent_runs(tmp_path):
+    import threading
+
+    from tyrlux import conversion
+
+    inside, most, lock = [0], [0], threading.Lock()
+    release = threading.Event()
+
+    def job():
+        with conversion.core_slot(tmp_path, count=2):
+            with lock:
+                inside[0] += 1
+                most[0] = max(most[0], inside[0])
+            release.wait(5)
+            with lock:
+                inside[0] -= 1
+
+    threads = [threading.Thread(target=job) for _ in range(4)]
+    for thread in threads:
+        thread.start()
+    for _ in range(50):
+        if most[0] >= 2:
+            break
+        threading.Event().wait(0.02)
+    assert most[0] == 2
+    release.set()
+    for thread in threads:
+        thread.join(10)
+    assert most[0] == 2 and inside[0] == 0

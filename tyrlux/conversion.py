@@ -1,10 +1,13 @@
 """Whole-channel conversions run from a command bench, each in its own folder and on one core."""
 
+import contextlib
+import fcntl
 import os
 import pathlib
 import re
 import shutil
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 from . import schedule, stimulus, waveform
@@ -77,10 +80,45 @@ def write_deck(folder, tau_ns, charge_fc, header, netlist, trim_code=0, stop_ns=
     return deck
 
 
+SLOT_FOLDER = ROOT / "build" / "slots"
+
+
+@contextlib.contextmanager
+def core_slot(folder=SLOT_FOLDER, count=None):
+    """Hold one of the machine's core slots, shared by every command bench's runs.
+
+    Sign-off runs several benches at once and each command bench starts its own
+    runs side by side, so without a limit dozens of ngspice runs shared eight
+    cores and each took half as much CPU time again. A run waits here, without
+    a time limit, until a slot is free.
+    """
+    count = count or len(os.sched_getaffinity(0))
+    folder.mkdir(parents=True, exist_ok=True)
+    first = (os.getpid() + threading.get_ident()) % count
+    handle = None
+    for step in range(count):
+        candidate = open(folder / f"{(first + step) % count}.lock", "w")
+        try:
+            fcntl.flock(candidate, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            candidate.close()
+            continue
+        handle = candidate
+        break
+    if handle is None:
+        handle = open(folder / f"{first}.lock", "w")
+        fcntl.flock(handle, fcntl.LOCK_EX)
+    try:
+        yield
+    finally:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+
+
 def run_ngspice(deck, timeout_s=TIMEOUT_S):
     """One batch ngspice run of a deck in its own folder, its output in run.log there."""
     folder = deck.parent
-    with open(folder / "run.log", "w") as log:
+    with core_slot(), open(folder / "run.log", "w") as log:
         try:
             process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
                                      stderr=subprocess.STDOUT, timeout=timeout_s)
