@@ -95,6 +95,25 @@ test: check signoff
 conversion: all
 	signoff sim signoff/tyrlux.toml channel --corner tt
 
+# two-column array on transistors with the logic for two columns: one conversion at
+# typical, column 0 at 2 ns and column 1 at 4 ns, 20 fC each (not in CI)
+.PHONY: array2
+ARRAY2 := build/rtl/tyrlux_control2.vvp build/stimulus/array2_column0.spice build/stimulus/array2_column1.spice
+
+array2: all $(ARRAY2)
+	signoff sim tools/records.toml array2 --corner tt --out build/array2
+
+build/rtl/tyrlux_control2.vvp: $(RTL) rtl/tyrlux_control_cosim2.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+# each column's light under its own names, so that two lifetimes share one deck
+build/stimulus/array2_column0.spice: build/stimulus/light_2ns_20fc.spice
+	sed -e 's/light_/light0_/g' -e 's/^\.subckt stimulus /.subckt stimulus0 /' -e 's/^\.ends stimulus$$/.ends stimulus0/' $< > $@
+
+build/stimulus/array2_column1.spice: build/stimulus/light_4ns_20fc.spice
+	sed -e 's/light_/light1_/g' -e 's/^\.subckt stimulus /.subckt stimulus1 /' -e 's/^\.ends stimulus$$/.ends stimulus1/' $< > $@
+
 # comparator layout: Magic draws it from its script; LVS compares it with the raw netlist
 .PHONY: layout
 layout: build/layout/tyrlux_comparator.gds build/xschem/raw/tyrlux_comparator.spice
@@ -112,6 +131,12 @@ trim-transfer: all
 PYTHON_EXE ?= python3
 plots:
 	$(PYTHON) tools/plots.py --python $(PYTHON_EXE)
+
+# the datasheet's table of characteristics; RUN names the sign-off run it comes from
+RUN ?= a sign-off run of signoff/tyrlux.toml
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) tools/datasheet_table.py build/signoff/tyrlux/spec/values.csv --run "$(RUN)"
 
 # control logic through the stock OpenROAD flow, at 1 and 16 columns
 .PHONY: flow

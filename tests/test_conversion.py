@@ -94,27 +94,27 @@ def test_core_slots_limit_concurrent_runs(tmp_path):
 
     from tyrlux import conversion
 
-    inside, most, lock = [0], [0], threading.Lock()
+    inside, most = [0], [0]
+    changed = threading.Condition()
     release = threading.Event()
 
     def job():
         with conversion.core_slot(tmp_path, count=2):
-            with lock:
+            with changed:
                 inside[0] += 1
                 most[0] = max(most[0], inside[0])
-            release.wait(5)
-            with lock:
+                changed.notify_all()
+            release.wait(30)
+            with changed:
                 inside[0] -= 1
 
     threads = [threading.Thread(target=job) for _ in range(4)]
     for thread in threads:
         thread.start()
-    for _ in range(50):
-        if most[0] >= 2:
-            break
-        threading.Event().wait(0.02)
+    with changed:
+        assert changed.wait_for(lambda: inside[0] == 2, timeout=30)
     assert most[0] == 2
     release.set()
     for thread in threads:
-        thread.join(10)
+        thread.join(30)
     assert most[0] == 2 and inside[0] == 0

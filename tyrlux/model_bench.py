@@ -227,10 +227,10 @@ def run_sweep(folder, parameter_file, points):
 
 ARRAY_SOURCES = ("rtl/tyrlux_control.sv", "model/tyrlux_channel.sv", "model/tyrlux_array_sweep.sv")
 ARRAY_COLUMNS = 16
-# Column-to-column spread of the total-frame run-down current (one sigma), from the
-# array_reference bench with mismatch. Each column is calibrated on its own, so
-# the spread only moves where each column's codes fall.
-COLUMN_SPREAD = 0.01
+# Column-to-column spread of the total-frame run-down current, one sigma: 1.4 to
+# 2.2 % over three mismatch samples of array_reference at tt (schematic). Each
+# column is calibrated on its own, so the spread only moves where its codes fall.
+COLUMN_SPREAD = 0.02
 ARRAY_SEED = 1
 
 ARRAY_LINE = re.compile(r"^point (\d+) (\S+) (\S+) (\S+) (\d+) (\d+) ([01]) (\d+) (\d+)$", re.MULTILINE)
