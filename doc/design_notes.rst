@@ -530,6 +530,13 @@ Model codes against the model's own count
    remainder. With a nonzero remainder the two could round apart by one LSB at a
    threshold. Both now sum in the same order.
 
+Holes in the logic checks
+   Two slips pass the logic checks (tried on copies of the control): a code_total
+   that is not cleared at the accepted start passes the logic bench, which does not
+   require the codes to read zero during a conversion, and a ``phase`` register
+   without its reset passes the reset test, because it sets itself at each frame
+   start and never reaches an output. Both are listed misses of the benches, open.
+
 Front-end frames in the model bench
    The model's characterisation needs the same total and difference frames that the
    front-end rows are judged on, so the front-end bench's four runs (20 and 10 fC,
@@ -572,3 +579,76 @@ Setup at the slow corner in the flow
    the falling-edge flops see two gates, and both sizes close with about 1.4 ns to
    spare. The platform's adder cells had turned the decode into half-adder chains
    that cost another 0.2 to 0.9 ns, so the flow maps the incrementers with ABC.
+
+Sixteen-column array
+--------------------
+
+Figures from ``signoff sim`` runs of ``array_reference`` and ``array2`` by hand,
+schematic with the extracted comparator.
+
+One vref follower for sixteen columns
+   In auto-zero sixteen columns' summing nodes put about 130 pF on vref, and the
+   core's follower, with its 2.5 uA sink, left vref 61 mV off at ready at tt. Each
+   column now has the core's follower, on a gate line shifted one follower Vgs above
+   the core's vref.
+
+vref rebuilt from a copied current
+   A first per-column vref made from a copy of the core's current read 23 mV low at
+   ss_cold and 34 mV high at ff_hot, because the drain-voltage trims of the core's
+   L = 1 outputs drift with the supply. The level-shifted gate line replaced it.
+
+Regular-Vt followers
+   The gate line sat only 0.15 V under the copies' supply at ss_cold, and the shift
+   source left saturation, which put vref 13 mV low. The followers and the shift
+   diode are now low-Vt.
+
+Wire on each column's iref
+   With the run-down copies in the shared cell and up to 80 fF of wire on each
+   column's iref, the worst column read 2.04 % at ready at ss_cold. The copies now
+   sit in the columns, and it reads 1.92 % against 1.99 % for the single channel.
+
+Shared run-down input
+   A small input (one 1/1 unit against eight copies) woke faster but moved the
+   sixteen columns' mean current over 195 to 237 nA across three mismatch samples.
+   Long separate 1/8 units, kept biased through power-down, hold it at 202 to
+   206 nA. Larger 2/16 units kicked the copy line at release and read 0.8 % at tt
+   and 1.7 % at ff_hot at ready.
+
+Low-Vt copies in power-down
+   The low-Vt copies leaked 43 nA in power-down at ff_hot, 9.4 nA of it from the
+   core's outputs into the pulled-up diode line. A high-Vt header and holding the line
+   low bring the shared parts to 0.42 nA.
+
+Ringing ammeters
+   Trapezoidal integration rang on the summing-node ammeters of ``array_reference``
+   and read 253 % at ready. The bench runs Gear with a 10 ns largest step.
+
+Wide cosimulation ports
+   d_cosim passes at most 32 bits a port. A 55-bit output vector of the two-column
+   logic read all zeros and stalled the first two-column run, so its wrapper splits
+   the outputs into two vectors.
+
+vref after a column's own run-down stop
+   A column's own run-down stop steps its vref by 0.3 to 0.6 mV, decaying over about
+   0.5 us. The single channel has the same mechanism, and no bench measures it there.
+   A stop in the last half microsecond of a slot could still be seen when the next
+   frame starts. Open.
+
+Flow run time
+   At 16 columns the stock flow ran pin access twice, before global routing and again
+   inside detailed routing, and detailed routing spent most of its time on met1
+   shorts beside the li1 pins while met3 and met4 stayed nearly empty (about
+   1,600 to 1,960 CPU-seconds at 16 columns). Tried by hand: one pin access with one
+   access point per pin, reused by the router, and global-routing adjustments of 0.7
+   on met1 and 0.5 on met2, brought 16 columns to 500 to 610 CPU-seconds with zero
+   violations and +1.56 ns of setup slack. Timing-driven placement is worth about
+   1.1 ns of setup slack at 16 columns and stays on. These settings are not in
+   ``flow/`` yet, because the CI run of this version went without them.
+
+ABC stalled in CI
+   In the CI run of a clean clone (empty environment, no TERM), the flow's 16-column
+   synthesis stalled in ABC after extracting the gate netlist, while the 1-column run
+   before it had finished. The same flow had run to the end under an empty
+   environment by hand, but with its work folder under a short path. The flow script
+   now sets TERM. Whether that is the whole cause is not shown yet: no CI run has
+   passed with it.

@@ -171,6 +171,9 @@ def main():
     # spinning threads took a hundred times the CPU of the placement itself,
     # so idle threads sleep.
     environment["TMPDIR"] = "/tmp"
+    # Under CI's empty environment the 16-column synthesis stalled in ABC with TERM
+    # unset, so the flow gets a terminal type.
+    environment.setdefault("TERM", "xterm")
     environment["OMP_WAIT_POLICY"] = "PASSIVE"
 
     try:

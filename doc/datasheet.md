@@ -138,12 +138,21 @@ ss_cold to ff_hot, so a unit small enough for a 1.5 mV step at ff_hot cannot rea
 ![Comparator layout](plots/comparator_layout.png)
 
 The comparator and its trim arrays are drawn in Magic with a common-centroid input pair
-(27.9 um by 30.4 um).
+(27.9 um by 30.4 um, from the extraction in the CI run that the table names).
 
 ## Sixteen-column array
 
 The array shares one bias core and one run-down reference (the iref pin) between
 sixteen channels, each with its own photodiode, front end, comparator, trim pins and
-codes. All columns convert in lockstep from one start. Each column must be calibrated
-on its own, since its run-down current and front end differ from its neighbours' by
-mismatch. The array's figures are in the table (array rows) and in `doc/array.rst`.
+codes. The shared parts hand each column currents, and each column rebuilds its bias
+lines, vref and vocm with the single channel's devices, so every column wakes and
+converts as the single channel does. All columns convert in lockstep from one start,
+and each column must be calibrated on its own, since its run-down current and its
+front end differ from its neighbours' by mismatch. The array rows of the table give
+its wake-up, the spread of the run-down current between columns, and the lifetime
+error of the model of sixteen columns. `doc/array.rst` has its pins and design.
+
+A conversion of two columns on transistors, sharing bias and reference (`make array2`,
+tt, schematic with the extracted comparators, run by hand), read code_total 198 and
+code_diff 163 in the column at 2 ns and 199 and 131 in the column at 4 ns, both at
+20 fC, with no overflow.
