@@ -55,20 +55,6 @@ capacitance, and the summing-node difference that the photodiode carries across 
 boundary), which is 1.1 to 1.4 ns in a short two-frame prototype deck (schematic). A calibration removes what is left, and the
 uncalibrated centroid stays within 1 ns at every corner.
 
-## Drawn comparator
-
-The comparator and its two trim arrays are drawn by a short Magic script,
-`layout/tyrlux_comparator.tcl` (`make layout`). The input pair sits in one ABBA row with a
-dummy at each end and the tail in the middle, the latch halves are mirrored about one
-axis, rp and rn run as mirror images of equal length, and each trim bit is one
-multi-finger MOS capacitor of 1, 2, 4, 8 or 16 units. The block is 27.9 um by 30.4 um
-(848 um2, from the extraction in the CI run).
-`signoff/tyrlux_comparator.toml` checks its DRC (KLayout and Magic), its LVS and its
-extracted systematic offset at every corner, and the channel's benches simulate the
-extracted comparator.
-
-![Comparator layout](doc/comparator_layout.png)
-
 ```
               boundary                                     iref
                  |                                           |
@@ -89,7 +75,7 @@ cycles), its run-down slot (256), auto-zero (8), the difference frame (200) and 
 cycles and the second frame 473 cycles after the accepted start edge. Ready rises 180
 cycles after power-down is released.
 
-## Pins
+## Signals
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -110,17 +96,123 @@ cycles after power-down is released.
 The start input passes a two-flop synchronizer, so the accepted edge is the second rising
 clock edge after the one that first samples start high, and busy rises on it.
 
+## Key parameters
+
+These figures come from runs by hand with `signoff sim` on the version in this
+repository; the last complete CI run (below) predates the model, the logic checks and
+the array. No CI run of this version has completed yet.
+
+| Parameter | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Lifetime error, 2 to 4 ns, 10 and 20 fC | max 300 ps | 113 ps | 102 ps | 96 ps | model |
+| Model against transistors, code_diff at 3 ns, 20 fC | max 2 LSB | 1 | 2 | 0 | model and schematic |
+| Lifetime error of sixteen model columns | max 300 ps | 113 ps | 119 ps | 141 ps | model |
+| Array run-down current at ready, worst column | max 2 % | 0.06 % | 1.92 % | 0.37 % | schematic |
+| Logic bench failures, reset test unknown outputs | 0 | 0 and 0 | | | Icarus |
+| Flow: route and antenna violations, setup and hold slack | 0, 0, min 0, min 0 | 0, 0, +1.43 ns, +0.11 ns | | | OpenROAD, 1 column |
+
+
+## Real-number model
+
+`model/tyrlux_channel.sv` describes one channel in real numbers, one excitation period
+at a time, and runs in Icarus with the control logic in the loop. The integrator is one
+real number, the differential charge at the summing nodes. Each period of a frame adds
+the light that the taps steer, split at the boundary k + 0.5 ns plus the front end's
+delay and scaled by its share, and the fixed charge a period. Each run-down cycle
+takes one LSB, (I_p + I_n) x 10 ns, with the run-down's switch charge on the first
+cycle. The comparator compares the output, the charge over the feedback capacitance
+reduced by the OTA's finite loop gain, with its residual offset after trim, and its
+decision reaches the control one cycle later.
+
+| Parameter | Block bench that gives it |
+|---|---|
+| OTA gain and input offset | `ota.sp` |
+| Front-end share, boundary delay and fixed charge a period, both frames | one run of `frontend.sp`: a dark pair of total and difference frames, then a pair at 3 ns and 20 fC |
+| Run-down currents of both frames and their switch charge | `rundown.sp` |
+| Comparator offset after its trim search, and its delay | `comparator.sp`, searching at the corner |
+
+The command bench `model` runs those benches at the corner, writes the parameters to
+`model.params` in its run folder, runs the model from 1 to 5 ns in steps of 0.1 ns at
+10 and 20 fC, calibrates at 1 and 5 ns and 20 fC, and prints the worst lifetime error
+at 2, 3 and 4 ns and the number of steps where code_diff rises with lifetime. It also
+runs the model of sixteen columns and the cases of review R6 (run-down scale 0.9 to
+1.1 with ideal blocks, and 9.5 to 10.5 fC). The bench `agreement` does the same
+characterisation, then compares the model's codes at 3 ns and 20 fC with one
+transistor conversion. The two benches share nothing. The `model` bench also runs a
+second front-end run (a dark pair with 0.1 mV forced between the summing nodes, and a
+pair at 10 fC) and prints the front end's own figures: light share, centroid and
+constant charge a period. A figure that the README or the datasheet takes from these
+benches says whether it comes from the model or from the transistors. The bench
+`rundown_model` runs only the run-down bench, and the model with every other block
+ideal over a run-down scale of 0.9 to 1.1 (review R6); it is short, so a planted
+run-down fault is judged there.
+
+## Control logic
+
+`rtl/tyrlux_control.sv` is one module with a parameter `COLUMNS`. A single wake
+counter raises ready 180 cycles after power-down release, and one start detector
+accepts a start. Each column then has its own sequencer and 8-bit counter, built in a
+generate loop, and drives its own control lines. At one column it is the single
+channel's control, cycle for cycle. The enables of the comparator and CMFB clocks move
+on the falling edge, while clk is low, from a look-ahead decoded on the rising edge.
+
+| Check | Command bench | What it runs |
+|---|---|---|
+| Closed-loop bench | `logic` | The control in Icarus driving the channel model, at 1 and 16 columns: sequence, ready, start edges 1 to 3 cycles wide, during a conversion and before ready, codes against the model's own count over a sweep of lifetime and intensity, overflow, done. Prints `failures`. |
+| Reset test | `reset` | From power-down with every register unknown, through release and whole conversions, at 1 and 16 columns. Prints `unknown_outputs`. |
+| Flow | `flow` | The kit's stock OpenROAD flow on sky130hd (`flow/`), routed at 1 and 16 columns, timed at the slow and fast corners with a 5 % derate on the routed parasitics. Prints route and antenna violations and the worst setup and hold slack. |
+
+## Sixteen-column array
+
+`netlist/tyrlux_array16.spice` places sixteen channels under one bias core and one
+run-down reference (the iref pin). Each column keeps its own photodiode, taps,
+common-mode hold, integrator, comparator with its trim pins, and its own run-down
+cell. The shared parts hand each column currents rather than gate lines, and each
+column rebuilds its bias lines, vref and vocm locally with the single channel's
+devices, because a shared gate line under sixteen columns' devices cannot settle
+before ready (review A1 and A2 in `doc/design_review.rst`). The single channel's
+cells are used unchanged. `doc/array.rst` describes the array, its pins and its
+benches.
+
+The array is judged in CI by short benches of its shared parts under all sixteen
+columns' loads (`array_reference`: run-down spread between columns with fixed-seed
+mismatch, wake-up of every column's references, vref droop; `array_power`: the
+array's active power), and by the model of sixteen columns in the `model` bench
+(each column calibrated on its own, over 1 to 5 ns and both intensities). No
+conversion of sixteen columns on transistors runs anywhere, since one would take
+hours. A conversion of two columns sharing bias and reference on transistors
+(`make array2`, tt, schematic with the extracted comparators, by hand) read:
+
+| Column | Lifetime | code_total | code_diff | overflow |
+|---|---|---|---|---|
+| 0 | 2 ns, 20 fC | 198 | 163 | 0 |
+| 1 | 4 ns, 20 fC | 199 | 131 | 0 |
+
+It took 919 CPU-seconds, and the array drew 850 uW for its two columns and shared parts
+during the conversion.
+
+## Drawn comparator
+
+The comparator and its two trim arrays are drawn by a short Magic script,
+`layout/tyrlux_comparator.tcl` (`make layout`). The input pair sits in one ABBA row with a
+dummy at each end and the tail in the middle, the latch halves are mirrored about one
+axis, rp and rn run as mirror images of equal length, and each trim bit is one
+multi-finger MOS capacitor of 1, 2, 4, 8 or 16 units. The block is 27.9 um by 30.4 um
+(848 um2, from the extraction in the CI run).
+`signoff/tyrlux_comparator.toml` checks its DRC (KLayout and Magic), its LVS and its
+extracted systematic offset at every corner, and the channel's benches simulate the
+extracted comparator.
+
+![Comparator layout](doc/plots/comparator_layout.png)
+
 ## Results
 
-The table is the `spec/table.md` that `signoff run signoff/tyrlux.toml` wrote in the CI
-run of a clean clone of commit 76fe363 (`.ci/run`, eight cores). Every bench that uses
-the comparator simulates its extracted layout (the comparator benches, the channel,
-lifetime, dark-conversion and front-end benches); the other blocks are schematic netlists
-with estimated wire loads, which is what "on the schematic" means here. The real-number
-model, the logic bench and the flow are not built yet. "Where" is the worst corner or
-mismatch sample. Rows that miss stand in `signoff/pending` with their reasons and, for
-`comparator_trim_range`, `rundown_ratio_mismatch` and `dark_charge_difference_frame`,
-three recorded attempts in `doc/design_notes.rst`.
+The table below is the `spec/table.md` that `signoff run signoff/tyrlux.toml` wrote in
+the CI run of a clean clone of commit 76fe363, before the model, the logic checks, the
+flow and the array were added, so their rows read "not measured" there. The front-end
+rows now come from the `model` bench. The CI run of this version stalled in the flow's
+16-column synthesis (design notes, ABC stalled in CI), and its figures are not
+recorded here.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -218,10 +310,11 @@ runs, about six CPU-minutes under the load of a full CI run.
 ## Running it
 
 The sign-off tool `signoff` must be on the path, with ngspice 45 (built with XSPICE and
-the Icarus cosimulation shim), xschem, Icarus Verilog, Magic, Netgen, KLayout and the
-SKY130 PDK under `$PDK_ROOT`. The Python scripts need NumPy and pytest. Only a last line of
-`SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means every failure
-is on the pending list in `signoff/pending`.
+the Icarus cosimulation shim), xschem, Icarus Verilog, Magic, Netgen, KLayout, Yosys with
+`read_slang`, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 PDK
+under `$PDK_ROOT`. The Python scripts need NumPy and pytest, and the plots Matplotlib.
+Only a last line of `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN`
+means every failure is on the pending list in `signoff/pending`.
 
 One conversion at typical (3 ns, 20 fC), printing the codes, the centroid and its error,
 and the uncalibrated lifetime (the centroid less the 7.5 ns centroid of the instrument
@@ -239,11 +332,16 @@ of every bench and of the whole run. The CPU time of a bench is sampled from the
 table every half second, so short processes are missed and the figures are a little low;
 the whole run's CPU time is the kernel's exact count.
 
-The crossed corners (slow and hot, fast and cold at low supply, passives against
-transistors, skewed processes) are not part of CI. They run the short block benches with
-their rows:
+Records that are too long for CI run by hand, and their results are kept in this
+README and the datasheet:
 
-    signoff run tools/crossed_corners.toml
+| Command | What it runs |
+|---|---|
+| `make array2` | A conversion of two columns of the array on transistors, sharing bias and run-down reference, at 2 and 4 ns |
+| `make trim-transfer` | The comparator's offset at every trim code at tt (extracted comparator) |
+| `make flow` | The OpenROAD flow of the control logic alone, at 1 and 16 columns |
+| `signoff run tools/crossed_corners.toml` | The short block benches at the crossed corners (slow and hot, fast and cold at low supply, passives against transistors, skewed processes) |
+| `make plots`, `make datasheet` | The datasheet's plots and its table of characteristics, from a sign-off run and the records |
 
 ## Layout of the repository
 
@@ -251,17 +349,21 @@ their rows:
 |---|---|
 | `cells/` | Leaf cells as xschem schematics and symbols |
 | `netlist/` | Hand-written SPICE levels above the cells, and the logic's cosimulation wrapper |
-| `rtl/` | Conversion control in SystemVerilog, and its d_cosim wrapper |
+| `rtl/` | Conversion control in SystemVerilog with its column-count parameter, and its d_cosim wrappers |
+| `model/` | The real-number model of a channel, and its sweeps of one and sixteen columns, in SystemVerilog |
+| `flow/` | The OpenROAD flow of the control logic: settings, constraints, hooks and the script that prints its figures |
 | `benches/` | ngspice testbenches, one deck a bench |
-| `tyrlux/` | Python: reference centroid, stimulus writer, waveform reader, code conversion, command benches |
+| `tyrlux/` | Python: reference centroid, stimulus writer, waveform reader, code conversion, command benches (model, agreement, lifetime, dark conversion, logic) |
 | `tests/` | pytest tests, the Icarus sequence test, and test inputs in `tests/cases/` |
 | `layout/` | The comparator's Magic layout script |
 | `tools/wireload.py` | Estimated wire loads added to every schematic netlist |
 | `tools/benchtime.py` | Wall and CPU time of each bench in a run |
 | `tools/crossed_corners.toml` | Sign-off configuration of the crossed corners, run by hand |
+| `tools/records.toml`, `tools/trim_transfer.py` | Records run by hand: the two-column conversion and the trim transfer |
+| `tools/plots.py`, `tools/datasheet_table.py` | Generators of the datasheet's plots and of its table of characteristics |
 | `signoff/` | Sign-off configurations (channel, drawn comparator), the locked limits and the pending list |
 | `tests/faults/` | Planted faults, applied by `signoff run` to a copy |
-| `doc/` | Design review, design notes, the common-mode hold and the layout picture |
+| `doc/` | Datasheet, design review, design notes, the common-mode hold, the array, and the plots in `doc/plots/` |
 
 Schematic netlists get estimated wire loads by one rule: every net inside a cell that is
 not a supply carries 0.5 fF to vssa for each device terminal on it (a 5 um run of metal 1
