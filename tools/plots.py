@@ -52,7 +52,7 @@ def plot_codes(run, folder):
         axes.step(taus, [item["code_diff"] for item in items], where="mid", color=colour,
                   label=f"code_diff, {charge:g} fC (model)")
     for (tau, charge), values in sorted(transistor_codes(run).items()):
-        axes.plot([tau, tau], [values["code_total"], values["code_diff"]], "ko", markersize=4,
+        axes.plot([tau, tau], [values["total"], values["diff"]], "ko", markersize=4,
                   label="transistors" if (tau, charge) == (1.0, 20.0) else None)
     axes.set_xlabel("lifetime (ns)")
     axes.set_ylabel("code")

@@ -98,19 +98,21 @@ clock edge after the one that first samples start high, and busy rises on it.
 
 ## Key parameters
 
-These figures come from runs by hand with `signoff sim` on the version in this
-repository; the last complete CI run (below) predates the model, the logic checks and
-the array. No CI run of this version has completed yet.
+Worst over the corners (and mismatch samples) in the CI run of a clean clone of commit 0f03bfa (`.ci/run`, eight cores), in which the flow bench failed (design notes, ABC stalled in CI).
 
-| Parameter | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| Lifetime error, 2 to 4 ns, 10 and 20 fC | max 300 ps | 113 ps | 102 ps | 96 ps | model |
-| Model against transistors, code_diff at 3 ns, 20 fC | max 2 LSB | 1 | 2 | 0 | model and schematic |
-| Lifetime error of sixteen model columns | max 300 ps | 113 ps | 119 ps | 141 ps | model |
-| Array run-down current at ready, worst column | max 2 % | 0.06 % | 1.92 % | 0.37 % | schematic |
-| Logic bench failures, reset test unknown outputs | 0 | 0 and 0 | | | Icarus |
-| Flow: route and antenna violations, setup and hold slack | 0, 0, min 0, min 0 | 0, 0, +1.43 ns, +0.11 ns | | | OpenROAD, 1 column |
-
+| Parameter | Limit | Worst | Unit | Where |
+|---|---|---|---|---|
+| Lifetime error, 2 to 4 ns, both intensities (model) | max 300 | 113 | ps | tt |
+| Model against transistors, code_diff at 3 ns, 20 fC | max 2 | 2 | LSB | ss_cold |
+| Lifetime error at 3 ns, 20 fC (transistors, tt) | max 300 | 56.32 | ps | tt |
+| Uncalibrated centroid error, 3 ns, 20 fC (transistors) | min -1, max 1 | 0.7045 | ns | tt |
+| Active power (transistors, tt) | max 600 | 386.9 | uW | tt |
+| Power-down current (transistors, ff_hot) | max 200 | 173.6 | nA | ff_hot |
+| Ready after release (transistors and logic) | max 2 | 1.795 | us | tt |
+| Comparator offset after trim, 10 samples (extracted) | max 1.5 | 0.6562 | mV | ff_hot sample 4 |
+| OTA DC gain (transistors) | min 60 | 66.45 | dB | ss_cold |
+| Integrating loop phase margin (transistors) | min 60 | 79.89 | deg | ss_cold |
+| Lifetime error, sixteen model columns (model) | max 300 | 141 | ps | ss_cold |
 
 ## Real-number model
 
@@ -207,19 +209,14 @@ extracted comparator.
 
 ## Results
 
-The table below is the `spec/table.md` that `signoff run signoff/tyrlux.toml` wrote in
-the CI run of a clean clone of commit 76fe363, before the model, the logic checks, the
-flow and the array were added, so their rows read "not measured" there. The front-end
-rows now come from the `model` bench. The CI run of this version stalled in the flow's
-16-column synthesis (design notes, ABC stalled in CI), and its figures are not
-recorded here.
+The table is the `spec/table.md` that `signoff run signoff/tyrlux.toml` wrote in the CI run of a clean clone of commit 0f03bfa (`.ci/run`, eight cores), in which the flow bench failed (design notes, ABC stalled in CI). Every bench that uses the comparator simulates its extracted layout (the comparator benches, the channel, lifetime, dark-conversion, model and agreement benches); the other blocks are schematic netlists with estimated wire loads, which is what "on the schematic" means here, and rows whose about ends in "(model)" come from the real-number model with that corner's block parameters. "Where" is the worst corner or mismatch sample. Rows that miss stand in `signoff/pending` with their reasons and, for `comparator_trim_range`, `rundown_ratio_mismatch` and `dark_charge_difference_frame`, three recorded attempts in `doc/design_notes.rst`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lifetime error at 2, 3 and 4 ns, 10 and 20 fC, calibrated at 1 and 5 ns and 20 fC at that corner (model) | at most 300 |  | ps |  |  |  | not measured |
-| Lifetime error, stretch goal (model) | at most 150 |  | ps |  |  |  | not measured (stretch) |
-| Difference-code steps against lifetime over 1 to 5 ns, both intensities (model) | at most 0 |  |  |  |  |  | not measured |
-| Model against transistors, difference code at 3 ns and 20 fC (model and schematic) | at most 2 |  | LSB |  |  |  | not measured |
+| Lifetime error at 2, 3 and 4 ns, 10 and 20 fC, calibrated at 1 and 5 ns and 20 fC at that corner (model) | at most 300 | 112.99 | ps | tt | 85.427 | 112.99 | met on the schematic |
+| Lifetime error, stretch goal (model) | at most 150 | 112.99 | ps | tt | 85.427 | 112.99 | met on the schematic (stretch) |
+| Difference-code steps against lifetime over 1 to 5 ns, both intensities (model) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Model against transistors, difference code at 3 ns and 20 fC (model and schematic) | at most 2 | 2 | LSB | ss_cold | 0 | 2 | met on the schematic |
 | Lifetime error at 3 ns and 20 fC, calibrated by conversions at 1 and 5 ns (transistors) | at most 300 | 56.318 | ps | tt | 56.318 | 56.318 | met on the schematic |
 | Uncalibrated centroid error of one whole-channel conversion at 3 ns and 20 fC (transistors) | at least -1, at most 1 | 0.70451 | ns | tt | 0.59922 | 0.70451 | met on the schematic |
 | Active analog power during a conversion (transistors) | at most 600 | 386.88 | uW | tt | 386.88 | 386.88 | met on the schematic |
@@ -228,7 +225,7 @@ recorded here.
 | Phase margin of the common-mode feedback loop (transistors) | at least 45 | 66.058 | deg | ss_cold | 66.058 | 89.019 | met on the schematic |
 | Comparator residual offset after trim, code chosen at that corner, fixed-seed mismatch (transistors) | at most 1.5 | 0.65625 | mV | ff_hot sample 4 | 0.03125 | 0.65625 | met |
 | Comparator offset before trim, reported (transistors) | no limit | 3.2188 | mV | tt sample 1 | 0.03125 | 6.6562 | measured (stretch) |
-| Comparator offset drift over 0 to 70 C and 1.62 to 1.98 V with the code chosen at 27 C and 1.8 V held, reported (transistors) | no limit | 0.625 | mV | tt sample 1 | 0.125 | 1.3125 | measured (stretch) |
+| Comparator offset drift over 0 to 70 C and 1.62 to 1.98 V with the code chosen at 27 C and 1.8 V held, reported (transistors) | no limit | 0.59375 | mV | tt sample 1 | 0.15625 | 1.3438 | measured (stretch) |
 | Comparator input-referred noise, an estimate from .noise, reported (transistors) | no limit | 710.44 | uV | tt | 548.47 | 1149.6 | measured (stretch) |
 | Beta-multiplier current after a slow supply ramp from an all-zero state, against its running state (transistors) | at most 2 | 4.1069e-05 | % | tt | 5.0047e-06 | 4.1069e-05 | met on the schematic |
 | Ready after power-down release (transistors and logic) | at most 2 | 1.7952 | us | tt | 1.7952 | 1.7952 | met on the schematic |
@@ -236,18 +233,18 @@ recorded here.
 | Integrator output common mode at ready against its final value (transistors) | at most 10 | 0.6741 | mV | tt | 0.4933 | 0.6741 | met on the schematic |
 | Analog supply current in power-down (transistors) | at most 200 | 173.56 | nA | ff_hot | 173.56 | 173.56 | met on the schematic |
 | Analog supply current in power-down, stretch goal (transistors) | at most 50 | 173.56 | nA | ff_hot | 173.56 | 173.56 | missed on the schematic (stretch) |
-| Failed checks of the self-checking logic bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset (Icarus) | at most 0 |  |  |  |  |  | not measured |
+| Failed checks of the self-checking logic bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Detailed-route violations of the control logic (OpenROAD flow) | at most 0 |  |  |  |  |  | not measured |
 | Antenna violations of the control logic (OpenROAD flow) | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack of the control logic at the slow and fast corners, 5% derate (OpenROAD flow) | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the control logic at the slow and fast corners, 5% derate (OpenROAD flow) | at least 0 |  | ns |  |  |  | not measured |
 | Both codes of a dark conversion against the counting latency, fixed-seed mismatch (transistors and logic) | at most 0.5 | 0.5 | LSB | tt sample 1 | 0.5 | 0.5 | met on the schematic |
-| Constant charge a period in a dark total frame, worse of the real summing-node difference and 0.1 mV forced (transistors) | at most 0.03 | 0.027413 | fC | ss_cold | 0.022194 | 0.027413 | met on the schematic |
-| Constant charge a period in a dark difference frame, worse of the real summing-node difference and 0.1 mV forced (transistors) | at most 0.03 | 0.055757 | fC | ff_hot | 0.049545 | 0.055757 | missed on the schematic |
-| Share of the window light carried by the taps beyond the dark frames' switch charge, worse frame of 10 and 20 fC (transistors) | at least 99 | 99.705 | % | ss_cold | 99.705 | 99.92 | met on the schematic |
-| Uncalibrated front-end centroid error of one total and one difference frame at 3 ns and 20 fC (transistors) | at least -1, at most 1 | 0.64431 | ns | tt | 0.58672 | 0.64431 | met on the schematic |
-| Front-end centroid at 10 fC against 20 fC, the part that a calibration at 20 fC leaves (transistors) | no limit | 4.2853 | ps | tt | 0.96954 | 26.258 | measured on the schematic (stretch) |
+| Constant charge a period in a dark total frame, worse of the real summing-node difference and 0.1 mV forced (transistors) | at most 0.03 | 0.02741 | fC | ss_cold | 0.022199 | 0.02741 | met on the schematic |
+| Constant charge a period in a dark difference frame, worse of the real summing-node difference and 0.1 mV forced (transistors) | at most 0.03 | 0.055713 | fC | ff_hot | 0.049425 | 0.055713 | missed on the schematic |
+| Share of the window light carried by the taps beyond the dark frames' switch charge, worse frame of 10 and 20 fC (transistors) | at least 99 | 99.733 | % | ss_cold | 99.733 | 99.921 | met on the schematic |
+| Uncalibrated front-end centroid error of one total and one difference frame at 3 ns and 20 fC (transistors) | at least -1, at most 1 | 0.64482 | ns | tt | 0.58841 | 0.64482 | met on the schematic |
+| Front-end centroid at 10 fC against 20 fC, the part that a calibration at 20 fC leaves (transistors) | no limit | 3.5609 | ps | tt | 2.3535 | 34.703 | measured on the schematic (stretch) |
 | Lifetime error at 3 ns and 10 fC, calibrated by conversions at 1 and 5 ns and 20 fC; charge that does not scale with the light shows here (transistors) | at most 300 | 14.573 | ps | tt | 14.573 | 14.573 | met on the schematic |
 | Phase margin of the summing-node common-mode hold with the photodiode on a tap (transistors) | at least 60 | 98.692 | deg | ff_hot | 98.692 | 102.44 | met on the schematic |
 | Common-mode hold amplifier at ready, drain against gate in its auto-zero (transistors) | at most 1 | 0.0304 | mV | ss_cold | 0.0104 | 0.0304 | met on the schematic |
@@ -259,6 +256,10 @@ recorded here.
 | Charge between the summing nodes through both equalize switches in the 10 ns between windows, 50 uV across (transistors) | at most 0.01 | 0.0087703 | fC | ff_hot | 0.0046811 | 0.0087703 | met on the schematic |
 | Run-down current of the total frame, PMOS side (transistors) | at least 190, at most 210 | 203.37 | nA | ff_hot | 201.58 | 203.37 | met on the schematic |
 | Difference-frame over total-frame run-down current against 0.6, over 0.5 to 0.8 V (transistors) | at most 0.5 | 0.00012388 | % | ff_hot | 1.3638e-06 | 0.00012388 | met on the schematic |
+| Lifetime error at 2, 3 and 4 ns over 9.5 to 10.5 fC, calibrated at 1 and 5 ns and 20 fC at that corner (model) | no limit | 112.99 | ps | tt | 96.419 | 149.72 | measured on the schematic (stretch) |
+| Lifetime error of sixteen model columns with a spread of run-down currents, each calibrated on its own, at 2, 3 and 4 ns and both intensities (model) | at most 300 | 140.96 | ps | ss_cold | 115.39 | 140.96 | met on the schematic |
+| Difference-code steps against lifetime in each of sixteen model columns, both intensities (model) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Calibrated lifetime error of the model at 1 to 5 ns and both intensities over a run-down scale of 0.9 to 1.1, this corner's run-down and every other block ideal (model) | at most 175 | 128.91 | ps | tt | 71.343 | 128.91 | met on the schematic |
 | Run-down ratio error with fixed-seed mismatch (transistors) | at most 0.5 | 0.76777 | % | tt sample 3 | 0.37913 | 0.76777 | missed on the schematic |
 | Run-down current change over summing nodes from 0.45 to 0.85 V (transistors) | at most 0.5 | 0.040371 | % | ff_hot | 0.033584 | 0.040371 | met on the schematic |
 | Charge of one run-down on/off pair beyond the current times the enable width, a fixed count offset (transistors) | no limit | 0.71066 | fC | tt | 0.51848 | 0.95791 | measured on the schematic (stretch) |
@@ -273,39 +274,42 @@ recorded here.
 | Bias cell supply current, references and the currents it sinks included (transistors) | at most 40 | 36.029 | uA | ff_hot | 26.361 | 36.029 | met on the schematic |
 | Peaking of the vocm buffer's output impedance, a check of its stability (transistors) | at most 1 | 0 | dB | tt | 0 | 0 | met on the schematic |
 | Bias cell supply current in power-down (transistors) | at most 5 | 0.39293 | nA | ff_hot | 0.39293 | 0.39293 | met on the schematic |
+| Total-frame run-down current of sixteen columns, largest minus smallest over the mean, fixed-seed mismatch (transistors) | at most 20 | 8.2575 | % | tt sample 1 | 5.8676 | 8.2575 | met on the schematic |
+| Worst column's run-down current at ready against its final value, sixteen columns on the shared reference (transistors) | at most 2 | 1.9243 | % | ss_cold | 0.056834 | 1.9243 | met on the schematic |
+| Worst column's OTA bias current at ready against its final value (transistors) | at most 2 | 0.0017326 | % | ss_cold | 0.00032922 | 0.0017326 | met on the schematic |
+| Worst column's vocm at ready against its final value (transistors) | at most 10 | 2.6956 | mV | ss_cold | 0.3736 | 2.6956 | met on the schematic |
+| Worst column's vref at ready against its final value (transistors) | at most 10 | 4.2924 | mV | ss_cold | 0.6399 | 4.2924 | met on the schematic |
+| vref of a running column while the other fifteen stop their run-downs; 0.04 mV moves at most 0.01 fC a period (transistors) | at most 0.04 | 0.0003 | mV | ff_hot | 0.0002 | 0.0003 | met on the schematic |
+| Supply current of the array's shared parts in power-down (transistors) | at most 5 | 0.41805 | nA | ff_hot | 0.41805 | 0.41805 | met on the schematic |
+| Array active power over a conversion, shared parts plus sixteen times one whole column (transistors) | no limit | 6578.3 | uW | tt | 4081.9 | 8862.4 | measured on the schematic (stretch) |
 
-The drawn comparator's own configuration (`signoff run signoff/tyrlux_comparator.toml`,
-same CI run) passes DRC, LVS and its planted layout fault, and its row:
+The drawn comparator's own configuration (`signoff run signoff/tyrlux_comparator.toml`) did not run in that CI run, because `make test` stopped at the channel's failed sign-off; its last run (the CI run of commit 76fe363) passed DRC, LVS, its planted layout fault and its row.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Comparator offset at trim code 0 without mismatch (extracted) | at most 2 | 0.68359 | mV | ff_hot | 0.30078 | 0.68359 | met |
-
-The CI run took 28.9 minutes of wall time and 164 CPU-minutes, above the aim of
-150 CPU-minutes and within the 200-minute limit. `tools/benchtime.py` printed the time
-of each bench (benches under 20 CPU-seconds left out):
+The CI run took 53.8 minutes of wall time, about 25 of them with the flow stalled, and 212 CPU-minutes, over the 200-minute limit; a flow that finishes would add about 25 CPU-minutes more. `tools/benchtime.py` printed the time of each bench (benches under 20 CPU-seconds left out):
 
 | Bench | Wall (s) | CPU (s) |
 |---|---|---|
-| tyrlux:frontend | 951.4 | 2615.9 |
-| tyrlux:lifetime | 623.6 | 1486.0 |
-| tyrlux:comparator | 653.7 | 1470.0 |
-| tyrlux:channel | 641.2 | 1116.4 |
-| tyrlux:darkconversion | 1069.4 | 1057.9 |
-| tyrlux:wakeup | 518.7 | 683.1 |
-| tyrlux:integrator | 184.4 | 292.0 |
-| tyrlux:taps | 209.1 | 271.6 |
-| tyrlux:integrator_az | 188.5 | 271.6 |
-| tyrlux:powerdown | 493.9 | 229.5 |
-| tyrlux:rundown | 96.0 | 87.3 |
-| tyrlux:rundown_wakeup | 68.3 | 83.7 |
-| tyrlux:taps_eq | 46.6 | 32.7 |
-| tyrlux:faults | 12.2 | 29.8 |
-| tyrlux:comparator_noise | 28.1 | 28.4 |
-| other | 1732.0 | 27.5 |
-
-One whole conversion at typical (`make conversion`) is one of the three `channel`
-runs, about six CPU-minutes under the load of a full CI run.
+| tyrlux:model | 1756.9 | 2522.1 |
+| tyrlux:agreement | 1851.3 | 2475.3 |
+| tyrlux:lifetime | 1603.4 | 1581.5 |
+| tyrlux:comparator | 639.0 | 1310.5 |
+| tyrlux:channel | 1083.6 | 1196.7 |
+| tyrlux:darkconversion | 511.9 | 702.1 |
+| tyrlux:wakeup | 320.5 | 686.1 |
+| tyrlux:array_reference | 101.3 | 285.6 |
+| tyrlux:integrator | 98.3 | 277.8 |
+| tyrlux:flow | 1589.2 | 274.4 |
+| tyrlux:integrator_az | 62.1 | 272.2 |
+| tyrlux:taps | 91.7 | 250.5 |
+| tyrlux:powerdown | 310.2 | 229.8 |
+| tyrlux:array_power | 58.9 | 170.3 |
+| tyrlux:rundown | 58.1 | 81.9 |
+| tyrlux:rundown_wakeup | 46.4 | 76.9 |
+| tyrlux:faults | 17.3 | 67.3 |
+| other | 3227.2 | 33.0 |
+| tyrlux:taps_eq | 20.4 | 29.7 |
+| tyrlux:rundown_model | 21.4 | 29.3 |
+| tyrlux:comparator_noise | 28.0 | 26.2 |
 
 ## Running it
 
