@@ -650,5 +650,6 @@ ABC stalled in CI
    synthesis stalled in ABC after extracting the gate netlist, while the 1-column run
    before it had finished. The same flow had run to the end under an empty
    environment by hand, but with its work folder under a short path. The flow script
-   now sets TERM. Whether that is the whole cause is not shown yet: no CI run has
-   passed with it.
+   now sets TERM, and one run of the 16-column flow by hand under an empty
+   environment, with a work folder as deep as CI's, then finished with no
+   violations and 1.46 ns of setup slack. No CI run has passed with it yet.
