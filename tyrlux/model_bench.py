@@ -202,12 +202,16 @@ def parse_sweep(text, expected_points):
     return points
 
 
-def run_sweep(folder, parameter_file, points):
-    """Conversions of the model with the control in the loop, at [(tau, charge, scale), ...]."""
+def run_model(folder, parameter_file, sources, point_text, parse):
+    """Compile a model bench, run it on a points file, and check the control's codes.
+
+    parse turns the bench's output into result dicts; each must carry the
+    control's codes and the model's own count, and they must agree.
+    """
     folder.mkdir(parents=True, exist_ok=True)
-    image = compile_model(folder)
+    image = compile_model(folder, sources)
     point_file = folder.resolve() / "points.txt"
-    point_file.write_text("".join(f"{tau:.4f} {charge:.4f} {scale:.4f}\n" for tau, charge, scale in points))
+    point_file.write_text(point_text)
     try:
         process = subprocess.run(["vvp", "-n", str(image), f"+params={parameter_file}", f"+points={point_file}"],
                                  capture_output=True, text=True, timeout=ICARUS_TIMEOUT_S, cwd=folder)
@@ -216,11 +220,18 @@ def run_sweep(folder, parameter_file, points):
     (folder / "sweep.log").write_text(process.stdout + process.stderr)
     if process.returncode != 0 or "FATAL" in process.stdout + process.stderr:
         raise ModelError(f"the model stopped: {(process.stdout + process.stderr).strip()[-400:]}")
-    results = parse_sweep(process.stdout, len(points))
+    results = parse(process.stdout)
     for result in results:
         if (result["code_total"], result["code_diff"]) != (result["expected_total"], result["expected_diff"]):
             raise ModelError(f"the control's codes differ from the model's own count at {result}")
     return results
+
+
+def run_sweep(folder, parameter_file, points):
+    """Conversions of the model with the control in the loop, at [(tau, charge, scale), ...]."""
+    text = "".join(f"{tau:.4f} {charge:.4f} {scale:.4f}\n" for tau, charge, scale in points)
+    return run_model(folder, parameter_file, MODEL_SOURCES, text,
+                     lambda output: parse_sweep(output, len(points)))
 
 
 # the sixteen-column array of models
@@ -268,25 +279,10 @@ def parse_array_sweep(text, columns, conversions):
 
 
 def run_array_sweep(folder, parameter_file, scales, conversions):
-    folder.mkdir(parents=True, exist_ok=True)
-    image = compile_model(folder, ARRAY_SOURCES)
-    point_file = folder.resolve() / "points.txt"
     lines = [" ".join(f"{scale:.6f}" for scale in scales)]
     lines += [f"{charge:.4f} " + " ".join(f"{tau:.4f}" for tau in taus) for charge, taus in conversions]
-    point_file.write_text("\n".join(lines) + "\n")
-    try:
-        process = subprocess.run(["vvp", "-n", str(image), f"+params={parameter_file}", f"+points={point_file}"],
-                                 capture_output=True, text=True, timeout=ICARUS_TIMEOUT_S, cwd=folder)
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"the array model ran past {ICARUS_TIMEOUT_S} s") from None
-    (folder / "sweep.log").write_text(process.stdout + process.stderr)
-    if process.returncode != 0 or "FATAL" in process.stdout + process.stderr:
-        raise ModelError(f"the array model stopped: {(process.stdout + process.stderr).strip()[-400:]}")
-    results = parse_array_sweep(process.stdout, len(scales), len(conversions))
-    for result in results:
-        if (result["code_total"], result["code_diff"]) != (result["expected_total"], result["expected_diff"]):
-            raise ModelError(f"the control's codes differ from the model's own count at {result}")
-    return results
+    return run_model(folder, parameter_file, ARRAY_SOURCES, "\n".join(lines) + "\n",
+                     lambda output: parse_array_sweep(output, len(scales), len(conversions)))
 
 
 def array_figures(results):
