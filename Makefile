@@ -91,7 +91,7 @@ signoff: all
 
 test: check signoff
 
-# the main job: one conversion at typical, 3 ns and 20 fC
+# the main job: one conversion at typical, 3 ns and 20 fC, with the model beside it
 conversion: all
 	signoff sim signoff/tyrlux.toml channel --corner tt
 

@@ -20,15 +20,15 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tyrlux import model_bench, waveform  # noqa: E402
+from tyrlux import model, waveform  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 FIGURE = {"figsize": (6.0, 3.6), "dpi": 110}
 
 
 def sweep(run, corner):
-    text = (run / "spec" / "model" / corner / "sweep" / "sweep.log").read_text()
-    return model_bench.parse_sweep(text, len(model_bench.sweep_points()))
+    text = (run / "spec" / "channel" / corner / "sweep" / "sweep.log").read_text()
+    return model.parse_sweep(text, len(model.sweep_points()))
 
 
 def transistor_codes(run):
@@ -70,7 +70,7 @@ def plot_error(run, folder):
         results = sweep(run, corner)
         taus = sorted({item["tau"] for item in results})
         for charge, style in ((20.0, "-"), (10.0, ":")):
-            errors = model_bench.lifetime_errors(results, checked=taus, charges=(charge,))
+            errors = model.lifetime_errors(results, checked=taus, charges=(charge,))
             axes.plot(taus, [errors[(tau, charge)] for tau in taus], style, color=colour,
                       label=f"{corner}, {charge:g} fC")
     for limit in (-300, 300):

@@ -6,7 +6,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tyrlux import conversion, model_bench  # noqa: E402
+from tyrlux import conversion, model  # noqa: E402
 
 CODES = range(-31, 32)
 
@@ -70,10 +70,10 @@ def main():
         circuit = body[:body.index("\n.control\n") + 1]
         text = f"{title}, every trim code\n.include {header}\n.include {netlist}\n{circuit}" + \
             CONTROL.format(first=CODES[0], stop=CODES[-1] + 1, bits=bit_lines())
-        deck = model_bench.block_deck(work / "transfer", None, header, netlist, text)
+        deck = model.block_deck(work / "transfer", None, header, netlist, text)
         names = [f"offset_code_{code}" for code in CODES]
-        values = model_bench.run_block(deck, names)
-    except (conversion.ConversionError, model_bench.ModelError, OSError, ValueError) as error:
+        values = model.run_block(deck, names)
+    except (conversion.ConversionError, model.ModelError, OSError, ValueError) as error:
         print(f"trim_transfer: {error}", file=sys.stderr)
         return 1
     for code in CODES:

@@ -2,29 +2,29 @@
 
 import sys
 
-from . import conversion, model_bench
+from . import conversion, model
 
 
 def main():
     try:
         header, netlist, work = conversion.signoff_environment()
-        deck = model_bench.block_deck(work / "rundown", "rundown.sp", header, netlist)
-        measured = model_bench.run_block(deck, ("total_na", "total_n_na", "diff_na", "diff_n_na",
-                                                "switch_charge_fc"))
-        parameters = model_bench.ideal_parameters()
+        deck = model.block_deck(work / "rundown", "rundown.sp", header, netlist)
+        measured = model.run_block(deck, ("total_na", "total_n_na", "diff_na", "diff_n_na",
+                                          "switch_charge_fc"))
+        parameters = model.ideal_parameters()
         parameters.update({"rundown_total_na": measured["total_na"], "rundown_total_n_na": measured["total_n_na"],
                            "rundown_diff_na": measured["diff_na"], "rundown_diff_n_na": measured["diff_n_na"],
                            "rundown_switch_fc": measured["switch_charge_fc"]})
         parameter_file = work / "rundown.params"
-        model_bench.write_parameters(parameter_file, parameters,
-                                     "Tyrlux model parameters: ideal blocks, this corner's run-down")
-        scaled, _ = model_bench.review_points()
-        results = model_bench.run_sweep(work / "sweep", parameter_file, scaled)
-        errors = model_bench.scale_errors(results)
-        figures = {"scale_error_ps": model_bench.worst_magnitude(errors.values())}
+        model.write_parameters(parameter_file, parameters,
+                               "Tyrlux model parameters: ideal blocks, this corner's run-down")
+        scaled, _ = model.review_points()
+        results = model.run_sweep(work / "sweep", parameter_file, scaled)
+        errors = model.scale_errors(results)
+        figures = {"scale_error_ps": model.worst_magnitude(errors.values())}
         figures.update({f"scale_error_{scale:g}_ps": error for scale, error in errors.items()})
-        model_bench.print_figures(figures)
-    except (model_bench.ModelError, conversion.ConversionError, ValueError, OSError) as error:
+        model.print_figures(figures)
+    except (model.ModelError, conversion.ConversionError, ValueError, OSError) as error:
         print(f"rundown_model: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,17 +1,14 @@
-"""Real-number model at one corner: block benches, parameters, and the sweep over lifetime and intensity."""
+"""Real-number model at one corner: block characterisation, parameters, and the sweeps in Icarus."""
 
 import math
-import os
 import pathlib
 import re
-import shutil
 import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import codes, conversion, frontend, light, schedule, waveform
+from . import codes, conversion, frontend, light, schedule
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODEL_SOURCES = ("rtl/tyrlux_control.sv", "model/tyrlux_channel.sv", "model/tyrlux_sweep.sv")
@@ -385,37 +382,3 @@ def print_figures(figures, prefix=""):
         if not math.isfinite(value):
             raise ModelError(f"{name} is not a number")
         print(f"{prefix}{name} = {value:.6g}")
-
-
-def main():
-    try:
-        header, netlist, work = conversion.signoff_environment()
-        runs = frontend.runs()
-        parameters, frames, _ = characterise(work, header, netlist, runs)
-        parameter_file = work / "model.params"
-        write_parameters(parameter_file, parameters, "Tyrlux model parameters from this corner's block benches")
-        results = run_sweep(work / "sweep", parameter_file, sweep_points())
-
-        ideal_file = work / "ideal.params"
-        write_parameters(ideal_file, ideal_parameters(), "Tyrlux model parameters: ideal blocks")
-        scaled_points, low_points = review_points()
-        scaled = run_sweep(work / "review_scale", ideal_file, scaled_points)
-        low = run_sweep(work / "review_low", parameter_file, low_points)
-
-        array = run_array_sweep(work / "array", parameter_file, array_scales(), array_conversions())
-
-        figures = model_figures(results)
-        figures.update(review_figures(scaled, low))
-        figures.update(array_figures(array))
-        figures.update(frontend.figures(frames))
-        print_figures({f"parameter_{name}": value for name, value in parameters.items()})
-        print_figures(figures)
-    except (ModelError, conversion.ConversionError, waveform.WaveformError, frontend.BenchError,
-            ValueError, OSError, KeyError) as error:
-        print(f"model_bench: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

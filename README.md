@@ -133,21 +133,22 @@ decision reaches the control one cycle later.
 | Run-down currents of both frames and their switch charge | `rundown.sp` |
 | Comparator offset after its trim search, and its delay | `comparator.sp`, searching at the corner |
 
-The command bench `model` runs those benches at the corner, writes the parameters to
-`model.params` in its run folder, runs the model from 1 to 5 ns in steps of 0.1 ns at
-10 and 20 fC, calibrates at 1 and 5 ns and 20 fC, and prints the worst lifetime error
-at 2, 3 and 4 ns and the number of steps where code_diff rises with lifetime. It also
-runs the model of sixteen columns and the cases of review R6 (run-down scale 0.9 to
-1.1 with ideal blocks, and 9.5 to 10.5 fC). The bench `agreement` does the same
-characterisation, then compares the model's codes at 3 ns and 20 fC with one
-transistor conversion. The two benches share nothing. The `model` bench also runs a
-second front-end run (a dark pair with 0.1 mV forced between the summing nodes, and a
-pair at 10 fC) and prints the front end's own figures: light share, centroid and
-constant charge a period. A figure that the README or the datasheet takes from these
-benches says whether it comes from the model or from the transistors. The bench
-`rundown_model` runs only the run-down bench, and the model with every other block
-ideal over a run-down scale of 0.9 to 1.1 (review R6); it is short, so a planted
-run-down fault is judged there.
+The command bench `channel` runs those benches at the corner and, beside them, one
+whole-channel conversion on transistors at 3 ns and 20 fC, so the blocks are
+characterised once a corner. It writes the parameters to `model.params` in its run
+folder, runs the model from 1 to 5 ns in steps of 0.1 ns at 10 and 20 fC, calibrates
+at 1 and 5 ns and 20 fC, and prints the worst lifetime error at 2, 3 and 4 ns and the
+number of steps where code_diff rises with lifetime. It also runs the model of sixteen
+columns and the cases of review R6 (run-down scale 0.9 to 1.1 with ideal blocks, and
+9.5 to 10.5 fC). From the conversion it prints the codes, the uncalibrated centroid,
+the active power and ready, and the model's codes at the same point beside them
+(`code_diff_lsb`, `code_total_diff_lsb`). A second front-end run (a dark pair with
+0.1 mV forced between the summing nodes, and a pair at 10 fC) gives the front end's
+own figures, printed as `frontend_*`: light share, centroid and constant charge a
+period. A figure that the README or the datasheet takes from this bench says whether
+it comes from the model or from the transistors. The bench `rundown_model` runs only
+the run-down bench, and the model with every other block ideal over a run-down scale
+of 0.9 to 1.1 (review R6); it is short, so a planted run-down fault is judged thererun-down fault is judged there.
 
 ## Control logic
 
@@ -179,7 +180,7 @@ benches.
 The array is judged in CI by short benches of its shared parts under all sixteen
 columns' loads (`array_reference`: run-down spread between columns with fixed-seed
 mismatch, wake-up of every column's references, vref droop; `array_power`: the
-array's active power), and by the model of sixteen columns in the `model` bench
+array's active power), and by the model of sixteen columns in the `channel` bench
 (each column calibrated on its own, over 1 to 5 ns and both intensities). No
 conversion of sixteen columns on transistors runs anywhere, since one would take
 hours. A conversion of two columns sharing bias and reference on transistors
@@ -322,7 +323,8 @@ means every failure is on the pending list in `signoff/pending`.
 
 One conversion at typical (3 ns, 20 fC), printing the codes, the centroid and its error,
 and the uncalibrated lifetime (the centroid less the 7.5 ns centroid of the instrument
-response):
+response). It is the `channel` bench, so the block characterisation and the model's
+sweeps run beside the conversion and their figures are printed too:
 
     make conversion
 
@@ -357,7 +359,7 @@ README and the datasheet:
 | `model/` | The real-number model of a channel, and its sweeps of one and sixteen columns, in SystemVerilog |
 | `flow/` | The OpenROAD flow of the control logic: settings, constraints, hooks and the script that prints its figures |
 | `benches/` | ngspice testbenches, one deck a bench |
-| `tyrlux/` | Python: reference centroid, stimulus writer, waveform reader, code conversion, command benches (model, agreement, lifetime, dark conversion, logic) |
+| `tyrlux/` | Python: reference centroid, stimulus writer, waveform reader, code conversion, command benches (channel, lifetime, dark conversion, logic) |
 | `tests/` | pytest tests, the Icarus sequence test, and test inputs in `tests/cases/` |
 | `layout/` | The comparator's Magic layout script |
 | `tools/wireload.py` | Estimated wire loads added to every schematic netlist |
