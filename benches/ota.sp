@@ -1,4 +1,4 @@
-* tyrlux_ota DC differential gain over the integrator output range
+* tyrlux_ota DC differential gain over -0.1 to 0.7 V of differential output
 
 * supplies, and the bias cell for the OTA current and vocm (its CMFB and hold outputs idle on vdda)
 vdda vdda 0 {vdd}

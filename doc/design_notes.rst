@@ -148,6 +148,18 @@ Output range at ss_cold
    0.37 V, and the gain at the low end of the output range fell to 49 dB. A retuned
    weak diode (0.55/2) holds the folding node at 0.26 V.
 
+OTA gain at 70 C and 1.62 V
+   The ``ota`` bench sweeps the output from -0.1 to 0.7 V differential. At 70 C and
+   1.62 V the least gain there is 58.1 dB at tt, 57.5 dB at ss_cold and 57.5 dB at
+   ff_hot, at the 0.7 V end, against 65.1 dB or more at every other combination of
+   0 and 70 C and 1.62 and 1.98 V (``signoff sim ... ota --at``, by hand). The output
+   cascodes leave saturation there. Past the sweep the gain falls faster: at fast,
+   70 C and 1.62 V it reads 60.6 dB at 0.65 V, 53.6 dB at 0.75 V and 37.8 dB at
+   0.95 V (a copy of the bench widened to 0.95 V, by hand). A 20 fC total frame ends
+   at 0.75 V at ff_hot, where the capacitors are low (``integrator``, step_v), and
+   255 counts lie near 0.95 V, so at that supply and temperature the integrator runs
+   out of swing before the count overflows. Not mended yet.
+
 CMFB reference error
    A self-cascoded replica of the output sink held its drain at 0.14 V and gave 10
    to 21 mV of common-mode error. A plain diode replica sized for the sink's lower
@@ -502,9 +514,9 @@ fs_cold). It is run by hand, outside CI. On the schematic, with the comparator
 extracted, it found:
 
 * The bias did not start at sf_cold. Mended, see start-up at sf_cold.
-* OTA gain 57.6 dB at ss_hot and 57.5 dB at ff_hot_low against 60 dB. At 70 C and
-  1.62 V the output cascodes run out of headroom at the ends of the output range.
-  Open.
+* OTA gain 57.6 dB at ss_hot and 57.5 dB at ff_hot_low against 60 dB, over the
+  bench's -0.1 to 0.7 V differential. It is the miss of OTA gain at 70 C and 1.62 V
+  above. Open.
 * Run-down current at ready 3.7 % off at ss_hot and 3.2 % at ff_hot_rhigh against
   2 %. The start-up window is timed for the locked corners. Open.
 * Comparator trim range 24.5, 22.3 and 21.3 mV at ss_hot, ss_cold_rlow and fs_cold,
@@ -537,10 +549,10 @@ Holes in the logic checks
    without its reset passes the reset test, because it sets itself at each frame
    start and never reaches an output. Both are listed misses of the benches, open.
 
-Front-end frames in the model bench
+Front-end frames in the model's characterisation
    The model's characterisation needs the same total and difference frames that the
    front-end rows are judged on, so the front-end bench's four runs (20 and 10 fC,
-   dark, and dark with 0.1 mV forced) now run inside ``model``, which prints the
+   dark, and dark with 0.1 mV forced) run inside ``channel``, which prints the
    front-end figures beside the model's. Starting those runs from an operating point
    instead of power-down would save 1.5 us a run, but the total frame then read a
    twentieth of its charge (schematic, tt), so they still start from power-down.

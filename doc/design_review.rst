@@ -161,6 +161,12 @@ test or run that covers it now.
      - Row ``taps_boundary_delay`` (at most 1 ns, every corner), the ``taps``
        figures ``boundary_open_ps`` and ``boundary_close_ps`` and
        ``taps_break_before_make`` at every corner, and ``channel_centroid``.
+   * - R15
+     - At 70 C and 1.62 V the OTA gain misses 60 dB at every process, within the
+       bench's -0.1 to 0.7 V differential and more beyond it.
+     - blocker
+     - Open. The documents name the range and the whole miss.
+     - Row ``ota_dc_gain`` through ``at`` (pending).
    * - H1
      - The hold cell returns the frame's whole common-mode charge (about 1 pC at the
        overflow count) through vref at the start of auto-zero, so the held level and
@@ -169,14 +175,14 @@ test or run that covers it now.
      - Within a frame the photodiode is no longer returned to vref, so the held level
        only has to be steady, not equal to vref. The auto-zero switch of the cell is
        2/0.15 so the cell itself settles in 80 ns.
-     - ``model`` front-end frames (run-down and second auto-zero inside the bench, every corner).
+     - ``channel`` front-end frames (run-down and second auto-zero inside the bench, every corner).
    * - H2
      - The held level differs from vref by the charge of the cell's auto-zero switch.
      - major
      - The cell's switch opens two gates after az, before the summing-node switches,
        and has a half-size dummy. With the photodiode parked on the summing nodes the
        offset from vref no longer reaches the taps.
-     - ``model`` front-end dark frames.
+     - ``channel`` front-end dark frames.
    * - H3
      - The cell is undefined at wake-up unless auto-zero is held from release.
      - major
@@ -200,7 +206,7 @@ test or run that covers it now.
        mode through the equalize pair, as the review of the first landing asked
        ("return the photodiode to that level rather than to vref"), and the drain
        switch to vref holds it outside frames.
-     - ``model`` front-end share and dark frames.
+     - ``channel`` front-end share and dark frames.
    * - H6
      - The equalize switches' own charge at turn-off leaves the photodiode a few
        millivolts off the held level, which the early tap pays back every period.
@@ -216,13 +222,13 @@ test or run that covers it now.
      - The equalize switches are now long (L = 2.5, over 25 kohm each), since they only
        have to keep the photodiode at the held level.
      - Row ``taps_equalize_leak`` (50 uV across for 10 ns) and the forced 0.1 mV dark
-       frames in ``model``.
+       frames in ``channel``.
    * - H8
      - Frame entry: the photodiode comes from vref on the drain switch when the first
        window opens, one step of the held level's offset.
      - minor
      - Accepted. It happens once a frame, in both frames alike.
-     - ``model`` front-end dark frames.
+     - ``channel`` front-end dark frames.
    * - H9
      - The differential loop is slower with the hold capacitors on the summing nodes.
      - minor
@@ -257,6 +263,6 @@ test or run that covers it now.
        columns' loads on transistors in CI, the sweep over lifetime and intensity runs
        on the model of sixteen columns in CI, and a two-column conversion on
        transistors is a make target whose result the README records.
-     - ``array_reference``, ``array_power`` and the ``model`` bench's array rows in
+     - ``array_reference``, ``array_power`` and the ``channel`` bench's array rows in
        CI, and ``make array2`` by hand.
 

@@ -39,7 +39,7 @@ ROWS = (
     ("comparator_trim_range", "Trim reach, each side"),
     ("comparator_delay", "Comparator decision at 1 mV"),
     ("comparator_noise", "Comparator input noise, estimate from .noise"),
-    ("ota_dc_gain", "OTA DC gain over the output range"),
+    ("ota_dc_gain", "OTA DC gain over -0.1 to 0.7 V differential"),
     ("loop_phase_margin", "Integrating loop phase margin with the photodiode"),
     ("cmfb_phase_margin", "Common-mode loop phase margin"),
     ("rundown_total_current", "Run-down current, total frame, a side"),
