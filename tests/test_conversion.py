@@ -118,3 +118,28 @@ def test_core_slots_limit_concurrent_runs(tmp_path):
     for thread in threads:
         thread.join(30)
     assert most[0] == 2 and inside[0] == 0
+
+
+def test_waiting_run_takes_whichever_slot_frees(tmp_path):
+    import fcntl
+    import threading
+
+    from tyrlux import conversion
+
+    for freed in (0, 1):
+        holders = [open(tmp_path / f"{slot}.lock", "w") for slot in (0, 1)]
+        for holder in holders:
+            fcntl.flock(holder, fcntl.LOCK_EX)
+        entered = threading.Event()
+
+        def job():
+            with conversion.core_slot(tmp_path, count=2):
+                entered.set()
+
+        thread = threading.Thread(target=job)
+        thread.start()
+        assert not entered.wait(1.5)
+        holders[freed].close()
+        assert entered.wait(10)
+        thread.join(10)
+        holders[1 - freed].close()

@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 from . import schedule, stimulus, waveform
@@ -20,7 +21,6 @@ TRIM_RESULT = re.compile(r"^trim_code = (-?\d+)\s*$", re.MULTILINE)
 STIMULUS_LINE = re.compile(r"^\.include \$ROOT/build/stimulus/light_\S+\.spice$", re.MULTILINE)
 INCLUDE_LINE = re.compile(r"^\.include \$ROOT/(\S+)$", re.MULTILINE)
 LOGIC_IMAGE = "build/rtl/tyrlux_control.vvp"
-TIMEOUT_S = 2400
 
 
 class ConversionError(RuntimeError):
@@ -81,6 +81,7 @@ def write_deck(folder, tau_ns, charge_fc, header, netlist, trim_code=0, stop_ns=
 
 
 SLOT_FOLDER = ROOT / "build" / "slots"
+SLOT_POLL_S = 0.5
 
 
 @contextlib.contextmanager
@@ -89,25 +90,26 @@ def core_slot(folder=SLOT_FOLDER, count=None):
 
     Sign-off runs several benches at once and each command bench starts its own
     runs side by side, so without a limit dozens of ngspice runs shared eight
-    cores and each took half as much CPU time again. A run waits here, without
-    a time limit, until a slot is free.
+    cores and each took half as much CPU time again. A run waits here until any
+    slot is free. Waiting on one chosen slot instead left a long conversion
+    queued behind others for 45 minutes while other slots came free.
     """
     count = count or len(os.sched_getaffinity(0))
     folder.mkdir(parents=True, exist_ok=True)
     first = (os.getpid() + threading.get_ident()) % count
     handle = None
-    for step in range(count):
-        candidate = open(folder / f"{(first + step) % count}.lock", "w")
-        try:
-            fcntl.flock(candidate, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            candidate.close()
-            continue
-        handle = candidate
-        break
-    if handle is None:
-        handle = open(folder / f"{first}.lock", "w")
-        fcntl.flock(handle, fcntl.LOCK_EX)
+    while handle is None:
+        for step in range(count):
+            candidate = open(folder / f"{(first + step) % count}.lock", "w")
+            try:
+                fcntl.flock(candidate, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                candidate.close()
+                continue
+            handle = candidate
+            break
+        else:
+            time.sleep(SLOT_POLL_S)
     try:
         yield
     finally:
@@ -115,15 +117,14 @@ def core_slot(folder=SLOT_FOLDER, count=None):
         handle.close()
 
 
-def run_ngspice(deck, timeout_s=TIMEOUT_S):
-    """One batch ngspice run of a deck in its own folder, its output in run.log there."""
+def run_ngspice(deck):
+    """One batch ngspice run of a deck in its own folder, its output in run.log there.
+
+    No time limit here: the bench's own time-out in sign-off ends a run that hangs.
+    """
     folder = deck.parent
     with core_slot(), open(folder / "run.log", "w") as log:
-        try:
-            process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                     stderr=subprocess.STDOUT, timeout=timeout_s)
-        except subprocess.TimeoutExpired:
-            raise ConversionError(f"ngspice ran past {timeout_s} s in {folder}") from None
+        process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if process.returncode != 0:
         raise ConversionError(f"ngspice exited with {process.returncode} in {folder}")
 

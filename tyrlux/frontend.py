@@ -22,7 +22,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "frontend.sp"
 STIMULUS_LINE = re.compile(r"^\.include \$ROOT/build/stimulus/frontend_\S+\.spice$", re.MULTILINE)
 TRAN_LINE = re.compile(r"^tran 0\.1n \S+ 0 1n$", re.MULTILINE)
-TIMEOUT_S = 1800
 
 TAU_NS = 3.0
 LIGHT_FC = (20.0, 10.0)
@@ -162,7 +161,7 @@ def write_deck(folder, tau_ns, pairs, header, netlist):
 
 
 def run_one(deck):
-    conversion.run_ngspice(deck, TIMEOUT_S)
+    conversion.run_ngspice(deck)
     return deck.parent / "frontend.txt"
 
 

@@ -9,7 +9,6 @@ from . import conversion
 
 CELL = "tyrlux_cmhold"
 OPEN_CELL = "tyrlux_cmhold_open"
-TIMEOUT_S = 600
 
 # The hold loop closes inside the cell (s to the amplifier gate), so the bench
 # simulates a copy of the cell from the signoff netlist with that one net
@@ -122,7 +121,7 @@ def main():
         work.mkdir(parents=True, exist_ok=True)
         deck = work / "run.sp"
         deck.write_text(DECK.format(header=header, netlist=netlist, open_cell=cell, open_cell_name=OPEN_CELL))
-        conversion.run_ngspice(deck, TIMEOUT_S)
+        conversion.run_ngspice(deck)
         output = (work / "run.log").read_text()
     except (OSError, BenchError, conversion.ConversionError) as error:
         print(f"hold_loop: {error}", file=sys.stderr)
