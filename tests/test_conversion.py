@@ -50,7 +50,7 @@ def test_deck_without_trim_line_fails(tmp_path, monkeypatch):
 
 
 def fake_ngspice(log_text):
-    def run(deck, timeout_s=None):
+    def run(deck, long=False):
         (deck.parent / "run.log").write_text(log_text)
     return run
 
@@ -127,7 +127,7 @@ def test_waiting_run_takes_whichever_slot_frees(tmp_path):
     from tyrlux import conversion
 
     for freed in (0, 1):
-        holders = [open(tmp_path / f"{slot}.lock", "w") for slot in (0, 1)]
+        holders = [open(tmp_path / f"short{slot}.lock", "w") for slot in (0, 1)]
         for holder in holders:
             fcntl.flock(holder, fcntl.LOCK_EX)
         entered = threading.Event()
@@ -143,3 +143,18 @@ def test_waiting_run_takes_whichever_slot_frees(tmp_path):
         assert entered.wait(10)
         thread.join(10)
         holders[1 - freed].close()
+
+
+
+def test_short_runs_never_hold_back_a_long_one(tmp_path):
+    import fcntl
+
+    from tyrlux import conversion
+
+    holders = [open(tmp_path / f"short{slot}.lock", "w") for slot in (0, 1)]
+    for holder in holders:
+        fcntl.flock(holder, fcntl.LOCK_EX)
+    with conversion.core_slot(tmp_path, count=1, long=True):
+        pass
+    for holder in holders:
+        holder.close()

@@ -42,7 +42,7 @@ def main():
         # blocks and the conversion side by side
         deck = conversion.write_deck(work / "conversion", *POINT, header, netlist)
         parameters, frames, _ = model.characterise(
-            work, header, netlist, frontend.runs(), extra={"conversion": lambda: conversion.run_ngspice(deck)})
+            work, header, netlist, frontend.runs(), extra={"conversion": lambda: conversion.run_ngspice(deck, long=True)})
         transistors = conversion_figures(deck.parent, POINT[0])
 
         # model sweeps on this corner's parameters

@@ -82,25 +82,33 @@ def write_deck(folder, tau_ns, charge_fc, header, netlist, trim_code=0, stop_ns=
 
 SLOT_FOLDER = ROOT / "build" / "slots"
 SLOT_POLL_S = 0.5
+SHORT_SLOTS = 4
 
 
 @contextlib.contextmanager
-def core_slot(folder=SLOT_FOLDER, count=None):
+def core_slot(folder=SLOT_FOLDER, count=None, long=False):
     """Hold one of the machine's core slots, shared by every command bench's runs.
 
     Sign-off runs several benches at once and each command bench starts its own
     runs side by side, so without a limit dozens of ngspice runs shared eight
     cores and each took half as much CPU time again. A run waits here until any
-    slot is free. Waiting on one chosen slot instead left a long conversion
-    queued behind others for 45 minutes while other slots came free.
+    slot of its pool is free.
+
+    Long runs (whole conversions and front-end runs) have one slot a core, and
+    short runs (block benches and trim searches) a pool of their own. When both
+    drew from one pool, short runs took slots as they came free, and 57 minutes
+    into a CI run four of the channel bench's long runs had not started.
     """
-    count = count or len(os.sched_getaffinity(0))
+    if long:
+        pool, count = "long", count or len(os.sched_getaffinity(0))
+    else:
+        pool, count = "short", count or SHORT_SLOTS
     folder.mkdir(parents=True, exist_ok=True)
     first = (os.getpid() + threading.get_ident()) % count
     handle = None
     while handle is None:
         for step in range(count):
-            candidate = open(folder / f"{(first + step) % count}.lock", "w")
+            candidate = open(folder / f"{pool}{(first + step) % count}.lock", "w")
             try:
                 fcntl.flock(candidate, fcntl.LOCK_EX | fcntl.LOCK_NB)
             except BlockingIOError:
@@ -117,13 +125,13 @@ def core_slot(folder=SLOT_FOLDER, count=None):
         handle.close()
 
 
-def run_ngspice(deck):
+def run_ngspice(deck, long=False):
     """One batch ngspice run of a deck in its own folder, its output in run.log there.
 
     No time limit here: the bench's own time-out in sign-off ends a run that hangs.
     """
     folder = deck.parent
-    with core_slot(), open(folder / "run.log", "w") as log:
+    with core_slot(long=long), open(folder / "run.log", "w") as log:
         process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if process.returncode != 0:
         raise ConversionError(f"ngspice exited with {process.returncode} in {folder}")
@@ -210,7 +218,7 @@ def search_trim(folder, header, netlist):
 def run_one(deck, until_ns=None):
     """Codes at the end of a run; a run to the end of the conversion must show done."""
     folder = deck.parent
-    run_ngspice(deck)
+    run_ngspice(deck, long=True)
     result = waveform.read_codes(folder / "codes.txt", until_ns or schedule.done_ns())
     if until_ns is None and not result["done"]:
         raise ConversionError(f"done is low at the end of the run in {folder}")

@@ -161,7 +161,7 @@ def write_deck(folder, tau_ns, pairs, header, netlist):
 
 
 def run_one(deck):
-    conversion.run_ngspice(deck)
+    conversion.run_ngspice(deck, long=True)
     return deck.parent / "frontend.txt"
 
 
