@@ -493,6 +493,28 @@ Uncalibrated centroid at tt
    light by the integrating loop and the tap switch resistance, partly offset by the
    late boundary path.
 
+One characterisation a corner
+   The model and agreement benches each characterised every block at every corner,
+   and the channel bench converted at 3 ns and 20 fC, which the agreement bench
+   repeated. One command bench, ``channel``, now runs the block benches, both
+   front-end runs and the conversion side by side, then the model's sweeps, and
+   prints the conversion's, the model's, the agreement and the front-end figures.
+   Its tt figures by hand matched those of the three benches in the CI run of
+   0f03bfa (centroid +0.7045 ns, 386.9 uW, agreement 1 LSB, lifetime error 113 ps).
+
+Core slots
+   In the first clean-clone CI run of the merged bench on this machine, the
+   ss_cold and ff_hot conversions of ``channel`` waited 45 minutes for a slot,
+   because a waiting run blocked on one chosen slot while others came free, and
+   the lifetime bench ran out of its 45 minutes. Polling every slot was not
+   enough: in the next run short runs kept taking slots as they came free, and 57
+   minutes in, four long runs of ``channel`` had not started. Long runs (whole
+   conversions and front-end runs) now have a pool of one slot a core and short
+   runs a pool of four, so every long run starts in the first or second wave. The
+   CI run of 7733137 then took 59.2 minutes and 450 CPU-minutes, still over the
+   budget of 30 minutes and 200 CPU-minutes: each of its fifteen long runs takes
+   about 17 CPU-minutes on this machine.
+
 Logic image shared between parallel runs
    Three of four conversions run side by side from one Icarus image lost their
    cosimulation ("input counts: 4/0") and ran with the logic absent. Each run now
@@ -664,4 +686,5 @@ ABC stalled in CI
    environment by hand, but with its work folder under a short path. The flow script
    now sets TERM, and one run of the 16-column flow by hand under an empty
    environment, with a work folder as deep as CI's, then finished with no
-   violations and 1.46 ns of setup slack. No CI run has passed with it yet.
+   violations and 1.46 ns of setup slack. The CI run of 7733137 then finished the
+   flow with no violations, +1.427 ns of setup slack and +0.104 ns of hold slack.

@@ -14,8 +14,10 @@ single channel without such a review, the vocm buffer and the shorter boundary p
 That reviewer reported three faults, A1 to A3, and none that it could show in the
 two built changes. It noted that the written description of the vocm buffer does not
 say which drain is the output (it is the drain of the PMOS load that is not
-diode-connected, tied to the pair's second gate). The table keeps each fault, how bad it was, what changed, and the
-test or run that covers it now.
+diode-connected, tied to the pair's second gate). A review of the model, logic and
+array landing reported R15 to R22. R15 and R21 are in the table; R16 to R20 and R22
+are not entered or mended yet. The table keeps each fault, how bad it was, what
+changed, and the test or run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +169,15 @@ test or run that covers it now.
      - blocker
      - Open. The documents name the range and the whole miss.
      - Row ``ota_dc_gain`` through ``at`` (pending).
+   * - R21
+     - The model and agreement benches characterised every block at every corner
+       twice, and the channel bench repeated the agreement's conversion.
+     - major
+     - One command bench, ``channel``, characterises the blocks once a corner
+       beside its conversion and prints the channel, model, agreement and front-end
+       figures. Long runs take their own pool of core slots.
+     - The rows of ``channel`` at every corner, and the time that ``.ci/run``
+       prints. CI is still over its budget on this machine (README, CI time).
    * - H1
      - The hold cell returns the frame's whole common-mode charge (about 1 pC at the
        overflow count) through vref at the start of auto-zero, so the held level and

@@ -98,7 +98,7 @@ clock edge after the one that first samples start high, and busy rises on it.
 
 ## Key parameters
 
-Worst over the corners (and mismatch samples) in the CI run of a clean clone of commit 0f03bfa (`.ci/run`, eight cores), in which the flow bench failed (design notes, ABC stalled in CI).
+Worst over the corners (and mismatch samples) in the CI run of a clean clone of commit 7733137 (`.ci/run`, eight cores). The OTA gain and loop rows are the worst over 0 and 70 C and 1.62 and 1.98 V at each process corner.
 
 | Parameter | Limit | Worst | Unit | Where |
 |---|---|---|---|---|
@@ -110,8 +110,8 @@ Worst over the corners (and mismatch samples) in the CI run of a clean clone of 
 | Power-down current (transistors, ff_hot) | max 200 | 173.6 | nA | ff_hot |
 | Ready after release (transistors and logic) | max 2 | 1.795 | us | tt |
 | Comparator offset after trim, 10 samples (extracted) | max 1.5 | 0.6562 | mV | ff_hot sample 4 |
-| OTA DC gain (transistors) | min 60 | 66.45 | dB | ss_cold |
-| Integrating loop phase margin (transistors) | min 60 | 79.89 | deg | ss_cold |
+| OTA DC gain over -0.1 to 0.7 V differential (transistors), missed | min 60 | 57.46 | dB | ff_hot, 70 C, 1.62 V |
+| Integrating loop phase margin (transistors) | min 60 | 79.89 | deg | ss_cold, 0 C, 1.62 V |
 | Lifetime error, sixteen model columns (model) | max 300 | 141 | ps | ss_cold |
 
 ## Real-number model
@@ -210,7 +210,7 @@ extracted comparator.
 
 ## Results
 
-The table is the `spec/table.md` that `signoff run signoff/tyrlux.toml` wrote in the CI run of a clean clone of commit 0f03bfa (`.ci/run`, eight cores), in which the flow bench failed (design notes, ABC stalled in CI). Every bench that uses the comparator simulates its extracted layout (the comparator benches, the channel, lifetime, dark-conversion, model and agreement benches); the other blocks are schematic netlists with estimated wire loads, which is what "on the schematic" means here, and rows whose about ends in "(model)" come from the real-number model with that corner's block parameters. "Where" is the worst corner or mismatch sample. Rows that miss stand in `signoff/pending` with their reasons and, for `comparator_trim_range`, `rundown_ratio_mismatch` and `dark_charge_difference_frame`, three recorded attempts in `doc/design_notes.rst`.
+The table is the `spec/table.md` that `signoff run signoff/tyrlux.toml` wrote in the CI run of a clean clone of commit 7733137 (`.ci/run`, eight cores), which ended with SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn comparator. Every bench that uses the comparator simulates its extracted layout (the comparator benches and the channel, lifetime and dark-conversion benches); the other blocks are schematic netlists with estimated wire loads, which is what "on the schematic" means here, and rows whose about ends in "(model)" come from the real-number model with that corner's block parameters. "Where" is the worst corner or mismatch sample, with the temperature and supply of rows that run over the whole range. The OTA row's about names its range here; the locked row says "over the integrator output range", and the bench sweeps -0.1 to 0.7 V differential. Rows that miss stand in `signoff/pending` with their reasons and, for `comparator_trim_range`, `rundown_ratio_mismatch` and `dark_charge_difference_frame`, three recorded attempts in `doc/design_notes.rst`. `ota_dc_gain` misses at 70 C and 1.62 V at every process corner and is not mended yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -221,9 +221,9 @@ The table is the `spec/table.md` that `signoff run signoff/tyrlux.toml` wrote in
 | Lifetime error at 3 ns and 20 fC, calibrated by conversions at 1 and 5 ns (transistors) | at most 300 | 56.318 | ps | tt | 56.318 | 56.318 | met on the schematic |
 | Uncalibrated centroid error of one whole-channel conversion at 3 ns and 20 fC (transistors) | at least -1, at most 1 | 0.70451 | ns | tt | 0.59922 | 0.70451 | met on the schematic |
 | Active analog power during a conversion (transistors) | at most 600 | 386.88 | uW | tt | 386.88 | 386.88 | met on the schematic |
-| OTA DC gain, least over the integrator output range (transistors) | at least 60 | 66.447 | dB | ss_cold | 66.447 | 69.392 | met on the schematic |
-| Phase margin of the integrating loop with the photodiode capacitance (transistors) | at least 60 | 79.89 | deg | ss_cold | 79.89 | 81.621 | met on the schematic |
-| Phase margin of the common-mode feedback loop (transistors) | at least 45 | 66.058 | deg | ss_cold | 66.058 | 89.019 | met on the schematic |
+| OTA DC gain, least over -0.1 to 0.7 V differential (transistors) | at least 60 | 57.457 | dB | ff_hot temp=70 vdd=1.62 | 57.457 | 71.746 | missed on the schematic |
+| Phase margin of the integrating loop with the photodiode capacitance (transistors) | at least 60 | 79.89 | deg | ss_cold temp=0 vdd=1.62 | 79.89 | 82.268 | met on the schematic |
+| Phase margin of the common-mode feedback loop (transistors) | at least 45 | 66.058 | deg | ss_cold temp=0 vdd=1.62 | 66.058 | 89.838 | met on the schematic |
 | Comparator residual offset after trim, code chosen at that corner, fixed-seed mismatch (transistors) | at most 1.5 | 0.65625 | mV | ff_hot sample 4 | 0.03125 | 0.65625 | met |
 | Comparator offset before trim, reported (transistors) | no limit | 3.2188 | mV | tt sample 1 | 0.03125 | 6.6562 | measured (stretch) |
 | Comparator offset drift over 0 to 70 C and 1.62 to 1.98 V with the code chosen at 27 C and 1.8 V held, reported (transistors) | no limit | 0.59375 | mV | tt sample 1 | 0.15625 | 1.3438 | measured (stretch) |
@@ -236,10 +236,10 @@ The table is the `spec/table.md` that `signoff run signoff/tyrlux.toml` wrote in
 | Analog supply current in power-down, stretch goal (transistors) | at most 50 | 173.56 | nA | ff_hot | 173.56 | 173.56 | missed on the schematic (stretch) |
 | Failed checks of the self-checking logic bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Detailed-route violations of the control logic (OpenROAD flow) | at most 0 |  |  |  |  |  | not measured |
-| Antenna violations of the control logic (OpenROAD flow) | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the control logic at the slow and fast corners, 5% derate (OpenROAD flow) | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the control logic at the slow and fast corners, 5% derate (OpenROAD flow) | at least 0 |  | ns |  |  |  | not measured |
+| Detailed-route violations of the control logic (OpenROAD flow) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Antenna violations of the control logic (OpenROAD flow) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the control logic at the slow and fast corners, 5% derate (OpenROAD flow) | at least 0 | 1.427 | ns | tt | 1.427 | 1.427 | met |
+| Worst hold slack of the control logic at the slow and fast corners, 5% derate (OpenROAD flow) | at least 0 | 0.104 | ns | tt | 0.104 | 0.104 | met |
 | Both codes of a dark conversion against the counting latency, fixed-seed mismatch (transistors and logic) | at most 0.5 | 0.5 | LSB | tt sample 1 | 0.5 | 0.5 | met on the schematic |
 | Constant charge a period in a dark total frame, worse of the real summing-node difference and 0.1 mV forced (transistors) | at most 0.03 | 0.02741 | fC | ss_cold | 0.022199 | 0.02741 | met on the schematic |
 | Constant charge a period in a dark difference frame, worse of the real summing-node difference and 0.1 mV forced (transistors) | at most 0.03 | 0.055713 | fC | ff_hot | 0.049425 | 0.055713 | missed on the schematic |
@@ -284,33 +284,37 @@ The table is the `spec/table.md` that `signoff run signoff/tyrlux.toml` wrote in
 | Supply current of the array's shared parts in power-down (transistors) | at most 5 | 0.41805 | nA | ff_hot | 0.41805 | 0.41805 | met on the schematic |
 | Array active power over a conversion, shared parts plus sixteen times one whole column (transistors) | no limit | 6578.3 | uW | tt | 4081.9 | 8862.4 | measured on the schematic (stretch) |
 
-The drawn comparator's own configuration (`signoff run signoff/tyrlux_comparator.toml`) did not run in that CI run, because `make test` stopped at the channel's failed sign-off; its last run (the CI run of commit 76fe363) passed DRC, LVS, its planted layout fault and its row.
+The drawn comparator's own configuration (`signoff run signoff/tyrlux_comparator.toml`) passed DRC, LVS, its planted layout fault and its row in the same run.
 
-The CI run took 53.8 minutes of wall time, about 25 of them with the flow stalled, and 212 CPU-minutes, over the 200-minute limit; a flow that finishes would add about 25 CPU-minutes more. `tools/benchtime.py` printed the time of each bench (benches under 20 CPU-seconds left out):
+## CI time
+
+In that CI run `make test` took 59.2 minutes of wall time and 450 CPU-minutes, against 30 minutes and 200 CPU-minutes. Both are missed. A whole conversion takes about 17 CPU-minutes on this machine (4,106 CPU-seconds for the lifetime bench's four conversions), a front-end run about as long, and CI runs fifteen of them: nine in `channel` (a conversion and two front-end runs at each corner), four in `lifetime` and two shorter dark ones in `darkconversion`. Cutting that count is open. `tools/benchtime.py` printed the time of each bench (benches under 20 CPU-seconds left out):
 
 | Bench | Wall (s) | CPU (s) |
 |---|---|---|
-| tyrlux:model | 1756.9 | 2522.1 |
-| tyrlux:agreement | 1851.3 | 2475.3 |
-| tyrlux:lifetime | 1603.4 | 1581.5 |
-| tyrlux:comparator | 639.0 | 1310.5 |
-| tyrlux:channel | 1083.6 | 1196.7 |
-| tyrlux:darkconversion | 511.9 | 702.1 |
-| tyrlux:wakeup | 320.5 | 686.1 |
-| tyrlux:array_reference | 101.3 | 285.6 |
-| tyrlux:integrator | 98.3 | 277.8 |
-| tyrlux:flow | 1589.2 | 274.4 |
-| tyrlux:integrator_az | 62.1 | 272.2 |
-| tyrlux:taps | 91.7 | 250.5 |
-| tyrlux:powerdown | 310.2 | 229.8 |
-| tyrlux:array_power | 58.9 | 170.3 |
-| tyrlux:rundown | 58.1 | 81.9 |
-| tyrlux:rundown_wakeup | 46.4 | 76.9 |
-| tyrlux:faults | 17.3 | 67.3 |
-| other | 3227.2 | 33.0 |
-| tyrlux:taps_eq | 20.4 | 29.7 |
-| tyrlux:rundown_model | 21.4 | 29.3 |
-| tyrlux:comparator_noise | 28.0 | 26.2 |
+| tyrlux:channel | 3169.3 | 8877.0 |
+| tyrlux:lifetime | 1673.0 | 4106.3 |
+| tyrlux:comparator | 1297.3 | 3233.3 |
+| tyrlux:flow | 1624.5 | 2960.0 |
+| tyrlux:wakeup | 924.8 | 1716.1 |
+| tyrlux:darkconversion | 1524.6 | 1668.4 |
+| tyrlux:integrator | 321.7 | 597.2 |
+| tyrlux:powerdown | 874.7 | 571.9 |
+| tyrlux:array_reference | 236.1 | 570.7 |
+| tyrlux:integrator_az | 313.9 | 556.6 |
+| tyrlux:taps | 360.7 | 527.3 |
+| tyrlux:array_power | 180.6 | 417.8 |
+| tyrlux:rundown | 200.5 | 209.9 |
+| tyrlux:rundown_wakeup | 130.5 | 164.4 |
+| tyrlux:faults | 34.8 | 131.1 |
+| tyrlux:ota | 48.6 | 94.8 |
+| tyrlux:loop | 49.7 | 82.6 |
+| other | 3548.5 | 81.0 |
+| tyrlux:rundown_model | 60.5 | 77.5 |
+| tyrlux:taps_eq | 97.8 | 74.9 |
+| tyrlux:comparator_noise | 72.5 | 70.0 |
+| tyrlux:logic | 38.2 | 29.0 |
+| tyrlux:holdloop | 20.1 | 20.2 |
 
 ## Running it
 
