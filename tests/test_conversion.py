@@ -145,7 +145,6 @@ def test_waiting_run_takes_whichever_slot_frees(tmp_path):
         holders[1 - freed].close()
 
 
-
 def test_short_runs_never_hold_back_a_long_one(tmp_path):
     import fcntl
 
